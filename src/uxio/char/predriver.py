@@ -1,0 +1,58 @@
+"""Pre-driver (tapered inverter chain) into the pad load: delay and edges over PVT, delay by MC."""
+from __future__ import annotations
+
+import statistics
+from pathlib import Path
+
+from uxio.circuit.cells import InverterChain
+from uxio.configs import Config
+from uxio.char._common import worst, write_netlist
+from uxio.sim.ngspice import Job, model_lib_line, render, run_jobs
+from uxio.sim.pvt import mc_runs, pvt_points
+from uxio.spec.results import Figure, Results
+
+BLOCK = "predriver"
+
+
+def block(cfg: Config) -> InverterChain:
+    return InverterChain()
+
+
+def characterize(cfg: Config, form: str, build: Path, dut: InverterChain | None = None) -> Results:
+    dut = dut or block(cfg)
+    out = build / cfg.name / BLOCK
+    net, sub = write_netlist(dut, out)
+    period = 1.0 / cfg.data_rate_hz
+    common = dict(netlist=net, subckt=sub, load_f=cfg.load_f, period_s=period, tstop_s=2.5 * period)
+
+    pts = pvt_points(cfg, form)
+    jobs = [Job(p.label, render("predriver_tran.cir", models=model_lib_line(p.corner),
+                                temp_c=p.temp_c, vdd_v=cfg.vdd_int_v * p.vdd_scale, **common), 1)
+            for p in pts]
+    runs = mc_runs(cfg, form)
+    jobs.append(Job(f"mc tt_mm seed={cfg.seed} x{runs}", mc_deck(cfg, common, runs, cfg.seed), runs))
+    recs = run_jobs(jobs, BLOCK)
+
+    points = []
+    for p, (r,) in zip(pts, recs[:-1]):
+        points.append({**p.as_dict(), "tpd_r_ps": r["tpd_r"] * 1e12, "tpd_f_ps": r["tpd_f"] * 1e12,
+                       "tr_ps": r["tr"] * 1e12, "tf_ps": r["tf"] * 1e12,
+                       "duty_pct": 100 * r["thigh"] / period})
+    mc = recs[-1]
+    res = Results(BLOCK, cfg.name, form, points=points)
+    for key, name in (("tpd_r_ps", "delay, rising"), ("tpd_f_ps", "delay, falling"),
+                      ("tr_ps", "rise time 20-80%"), ("tf_ps", "fall time 80-20%")):
+        w = worst(points, key)
+        res.figures.append(Figure(name, round(w[key], 2), "ps",
+                                  {k: w[k] for k in ("corner", "vdd_scale", "temp_c")}))
+    tpd = [r["tpd_r"] * 1e12 for r in mc]
+    res.figures.append(Figure("MC delay sigma, rising", round(statistics.stdev(tpd), 4), "ps",
+                              {"corner": "tt_mm", "seed": cfg.seed, "runs": runs}))
+    res.points.append({"mc_seed": cfg.seed, "mc_tpd_r_ps": tpd,
+                       "mc_tpd_f_ps": [r["tpd_f"] * 1e12 for r in mc]})
+    return res
+
+
+def mc_deck(cfg: Config, common: dict, runs: int, seed: int) -> str:
+    return render("predriver_mc.cir", models=model_lib_line("tt_mm"), temp_c=27.0,
+                  vdd_v=cfg.vdd_int_v, vmid=cfg.vdd_int_v / 2, seed=seed, runs=runs, **common)

@@ -1,0 +1,151 @@
+"""The ngspice engine: renders bench templates, runs `ngspice -b`, parses results, fans out.
+
+Bench templates live in `benches/` as real ngspice decks with `{{name}}` placeholders. A bench
+reports its figures with `echo "@@ key $&vector ..."` lines; each such line becomes one record.
+A measurement that ngspice could not make leaves its vector undefined, so the record is missing
+or malformed and the run is an error, never a silent zero.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable, Sequence
+
+REPO = Path(__file__).resolve().parents[3]
+BENCHES = REPO / "benches"
+MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+class ToolError(RuntimeError):
+    """A required tool or kit is missing."""
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, did not converge, or a measurement is missing."""
+
+
+def require_tool(name: str) -> str:
+    path = shutil.which(name)
+    if not path:
+        raise ToolError(f"{name} not found on PATH: install it (see README, 'Tools')")
+    return path
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ToolError("PDK_ROOT is not set: point it at the folder holding sky130A")
+    lib = Path(root) / MODEL_LIB
+    if not lib.is_file():
+        raise ToolError(f"PDK_ROOT={root} has no {MODEL_LIB}")
+    return Path(root)
+
+
+def model_lib_line(corner: str) -> str:
+    return f".lib {pdk_root() / MODEL_LIB} {corner}"
+
+
+_PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+
+
+def render(template: str, **values: object) -> str:
+    """Fill a bench template from benches/; every placeholder must be given, none left over."""
+    text = (BENCHES / template).read_text()
+    wanted = set(_PLACEHOLDER.findall(text))
+    missing, extra = wanted - set(values), set(values) - wanted
+    if missing or extra:
+        raise SimulationError(f"bench {template}: missing values {sorted(missing)}, unused {sorted(extra)}")
+    return _PLACEHOLDER.sub(lambda m: _spice_value(values[m.group(1)]), text)
+
+
+def _spice_value(v: object) -> str:
+    if isinstance(v, float):
+        return f"{v:.9g}"
+    return str(v)
+
+
+_FATAL = re.compile(r"(timestep too small|singular matrix|simulation\(s\) aborted|"
+                    r"no such vector|doAnalyses|fatal|cannot open|unknown subckt|"
+                    r"could not find a valid modelname|Error on line)", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Job:
+    label: str
+    deck: str
+    expect: int  # number of @@ records the bench must print
+
+
+def run_deck(deck: str, label: str, expect: int, workdir: Path | None = None,
+             timeout_s: float = 900) -> list[dict[str, float]]:
+    """Run one deck; return its @@ records as dicts of floats."""
+    require_tool("ngspice")
+    with tempfile.TemporaryDirectory(prefix="uxio_", dir=workdir) as tmp:
+        path = Path(tmp) / "bench.cir"
+        path.write_text(deck)
+        try:
+            proc = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp, capture_output=True,
+                                  text=True, timeout=timeout_s)
+        except subprocess.TimeoutExpired as exc:
+            raise SimulationError(f"{label}: ngspice ran over {timeout_s:.0f} s") from exc
+    out = proc.stdout + proc.stderr
+    fatal = _FATAL.search(out)
+    if proc.returncode != 0 or fatal:
+        why = fatal.group(0) if fatal else f"exit code {proc.returncode}"
+        tail = " | ".join(out.strip().splitlines()[-4:])
+        raise SimulationError(f"{label}: ngspice failed ({why}): {tail}")
+    records = parse_records(out, label)
+    if len(records) != expect:
+        raise SimulationError(f"{label}: expected {expect} result lines, got {len(records)} "
+                              "(a measurement failed)")
+    return records
+
+
+def parse_records(text: str, label: str) -> list[dict[str, float]]:
+    records = []
+    for line in text.splitlines():
+        if not line.startswith("@@"):
+            continue
+        tok = line.split()[1:]
+        if len(tok) % 2:
+            raise SimulationError(f"{label}: malformed result line {line!r}")
+        rec = {}
+        for key, val in zip(tok[::2], tok[1::2]):
+            try:
+                rec[key] = float(val)
+            except ValueError:
+                raise SimulationError(f"{label}: measurement {key} missing ({val!r})") from None
+            if not math.isfinite(rec[key]):
+                raise SimulationError(f"{label}: measurement {key} is not finite")
+        records.append(rec)
+    return records
+
+
+def workers() -> int:
+    return max(1, int(os.environ.get("UXIO_JOBS", os.cpu_count() or 1)))
+
+
+def run_jobs(jobs: Sequence[Job], what: str,
+             progress: Callable[[str], None] | None = None) -> list[list[dict[str, float]]]:
+    """Run jobs over processes, one per core, printing which point and n of N as each ends."""
+    say = progress or (lambda s: print(s, file=sys.stderr, flush=True))
+    total = len(jobs)
+    done = 0
+
+    def one(job: Job) -> list[dict[str, float]]:
+        nonlocal done
+        res = run_deck(job.deck, f"{what} {job.label}", job.expect)
+        done += 1
+        say(f"[{what}] {done}/{total} {job.label}")
+        return res
+
+    with ThreadPoolExecutor(max_workers=min(workers(), total or 1)) as pool:
+        return list(pool.map(one, jobs))
