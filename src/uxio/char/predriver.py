@@ -56,3 +56,29 @@ def characterize(cfg: Config, form: str, build: Path, dut: InverterChain | None 
 def mc_deck(cfg: Config, common: dict, runs: int, seed: int) -> str:
     return render("predriver_mc.cir", models=model_lib_line("tt_mm"), temp_c=27.0,
                   vdd_v=cfg.vdd_int_v, vmid=cfg.vdd_int_v / 2, seed=seed, runs=runs, **common)
+
+
+def plots(res: dict, folder: Path) -> list[Path]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    pts = [p for p in res["points"] if "corner" in p]
+    mc = next(p for p in res["points"] if "mc_seed" in p)
+    fig, (a, b) = plt.subplots(1, 2, figsize=(10, 3.5))
+    x = range(len(pts))
+    a.plot(x, [p["tpd_r_ps"] for p in pts], "o-", label="rising")
+    a.plot(x, [p["tpd_f_ps"] for p in pts], "s-", label="falling")
+    a.set_xticks(list(x), [f"{p['corner']}\n{p['vdd_scale']:.1f}\n{p['temp_c']:g}C" for p in pts],
+                 fontsize=6)
+    a.set_ylabel("delay (ps)")
+    a.legend()
+    a.set_title("Delay over PVT")
+    b.hist(mc["mc_tpd_r_ps"], bins=15)
+    b.set_xlabel("rising delay (ps)")
+    b.set_title(f"Monte Carlo tt_mm, seed {mc['mc_seed']}")
+    fig.tight_layout()
+    path = folder / "predriver_delay.png"
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+    return [path]

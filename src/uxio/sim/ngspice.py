@@ -115,16 +115,19 @@ def parse_records(text: str, label: str) -> list[dict[str, float]]:
         if not line.startswith("@@"):
             continue
         tok = line.split()[1:]
-        if len(tok) % 2:
-            raise SimulationError(f"{label}: malformed result line {line!r}")
-        rec = {}
-        for key, val in zip(tok[::2], tok[1::2]):
+        rec: dict[str, float] = {}
+        i = 0
+        while i < len(tok):
+            key = tok[i]
+            val = tok[i + 1] if i + 1 < len(tok) else ""
             try:
                 rec[key] = float(val)
             except ValueError:
-                raise SimulationError(f"{label}: measurement {key} missing ({val!r})") from None
+                # ngspice echoes an undefined vector as nothing: its measurement failed.
+                raise SimulationError(f"{label}: measurement {key} missing in {line.strip()!r}") from None
             if not math.isfinite(rec[key]):
                 raise SimulationError(f"{label}: measurement {key} is not finite")
+            i += 2
         records.append(rec)
     return records
 

@@ -1,0 +1,19 @@
+# Magic RC extraction of one GDS cell to an ngspice netlist {{out}}.
+# Filled by uxio.signoff: {{gds}} {{cell}} {{out}} {{workdir}}
+cd {{workdir}}
+gds flatglob *
+gds read {{gds}}
+load {{cell}}
+port makeall
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -o {{out}}
+quit -noprompt
