@@ -65,12 +65,12 @@ def plots(res: dict, folder: Path) -> list[Path]:
 
     pts = [p for p in res["points"] if "corner" in p]
     mc = next(p for p in res["points"] if "mc_seed" in p)
-    fig, (a, b) = plt.subplots(1, 2, figsize=(10, 3.5))
+    fig, (a, b) = plt.subplots(1, 2, figsize=(10, 4.5))
     x = range(len(pts))
     a.plot(x, [p["tpd_r_ps"] for p in pts], "o-", label="rising")
     a.plot(x, [p["tpd_f_ps"] for p in pts], "s-", label="falling")
-    a.set_xticks(list(x), [f"{p['corner']}\n{p['vdd_scale']:.1f}\n{p['temp_c']:g}C" for p in pts],
-                 fontsize=6)
+    a.set_xticks(list(x), [f"{p['corner']} {p['vdd_scale']:.1f}V {p['temp_c']:g}C" for p in pts],
+                 fontsize=6, rotation=90)
     a.set_ylabel("delay (ps)")
     a.legend()
     a.set_title("Delay over PVT")
