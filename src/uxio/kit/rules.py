@@ -6,6 +6,7 @@ geometric constant of the layout code comes from this module.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 GRID_UM = 0.005  # x.1b: every vertex on the 5 nm manufacturing grid
@@ -133,9 +134,23 @@ RULES: dict[str, Rule] = _rules(
     Rule("hvtp.1", 0.38, "hvtp/lvtn width"),
     Rule("rpm.1a", 1.27, "urpm width"),
     Rule("rpm.3", 0.20, "urpm enclosure of resistor poly"),
-    Rule("rpm.5", 0.095, "npc enclosure... of resistor poly"),  # as the kit's generator draws it
-    Rule("psd.rpm", 0.35, "psdm enclosure of urpm (generator practice)"),
+    Rule("xpc.npc", 0.095, "npc enclosure of resistor poly (as the kit's device generator draws it)"),
+    Rule("capm.2a", 0.84, "capm spacing"),
+    Rule("capm.2b", 1.2, "spacing between met3 bottom plates"),
+    Rule("pnp.tap", 0.13, "implant enclosure of the pnp taps (kit generator geometry)"),
 )
+
+# The vertical pnp_05v5 at its fixed sizes, drawn around the emitter with the kit generator's
+# offsets (um): emitter to base ring, base ring width, base ring to nwell edge, nwell to
+# collector ring, collector ring width (same for both emitter sizes).
+PNP_GEOMETRY: dict[str, float] = {
+    "emitter_to_base": 0.345,
+    "base_ring": 0.36,
+    "nwell_over_base": 0.18,   # difftap.10
+    "nwell_to_collector": 0.13,  # difftap.11
+    "collector_ring": 0.505,
+}
+PNP_EMITTER_UM = {"W0p68L0p68": 0.68, "W3p40L3p40": 3.40}
 
 
 def r(name: str) -> float:
@@ -149,5 +164,5 @@ def snap(x_um: float) -> float:
 
 
 def snap_up(x_um: float) -> float:
-    import math
+    """Round up to the manufacturing grid (a minimum stays a minimum)."""
     return round(math.ceil(x_um / GRID_UM - 1e-6) * GRID_UM, 4)

@@ -36,9 +36,13 @@ class Primitive:
         (x0, y0), (x1, y1) = self.cell.bounding_box()
         return (snap(x0), snap(y0), snap(x1), snap(y1))
 
-    def pin(self, net: str) -> Pin:
-        """The first pin of net (each primitive net has one main pin)."""
-        return next(p for p in self.pins if p.net == net)
+    def pin(self, net: str, layer: str = "met1") -> Pin:
+        """The pin of net on layer (a net has one pin per layer)."""
+        return pin_of(self.pins, net, layer)
+
+
+def pin_of(pins: tuple[Pin, ...], net: str, layer: str = "met1") -> Pin:
+    return next(p for p in pins if p.net == net and p.layer == layer)
 
 
 def rect(cell: gdstk.Cell, layer: str, box: Box) -> Box:

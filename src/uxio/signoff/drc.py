@@ -46,6 +46,7 @@ def klayout_drc(gds: Path, cell: str, workdir: Path, threads: int = 2) -> DrcRes
     """The kit's sky130A_mr.drc with FEOL, BEOL and off-grid checks on; items read from the
     .lyrdb report (a missing report is an error, never zero)."""
     deck = pdk_root() / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+    workdir = workdir.resolve()
     report = workdir / f"{cell}_klayout.lyrdb"
     report.unlink(missing_ok=True)
     run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}",

@@ -1,8 +1,11 @@
-# Magic LVS extraction of one GDS cell (subcells flattened): writes {{out}}.
+# Magic LVS extraction of one GDS cell (flattened): writes {{out}}.
 # Filled by uxio.signoff: {{gds}} {{cell}} {{out}} {{workdir}}
 cd {{workdir}}
-gds flatglob *
 gds read {{gds}}
+load {{cell}}
+# Flatten so that devices and parasitics sit in one subckt named like the cell.
+cellname rename {{cell}} {{cell}}_hier
+flatten {{cell}}
 load {{cell}}
 port makeall
 extract all

@@ -1,0 +1,317 @@
+"""GDS view: lays out any block device by device and routes it, from its dataclass.
+
+The block is flattened (layout.floorplan) into columns: a pfet over an nfet, a resistor or
+another device. Columns are split into tiers stacked bottom to top, each an n row, a met1
+routing channel and a p row (one n-well per run of equal body nets). Every net of a column
+gets a met2 stub with a via on each of that column's met1 pin bars of the net (a bar is
+extended in met1 to the stub, never closer than a spacing to other metal of its device) and
+on the net's track in the channel (layout.route). Nets in several tiers meet on met2 spines
+at the left edge; port tracks run to x=0 where the pin shape and label sit. The result is
+one flat top cell whose lower-left corner is the origin; the LEF view reads the same object.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from uxio.circuit.block import Block
+from uxio.kit.devices import Device
+from uxio.kit.rules import LAYERS, r, snap, snap_up
+from uxio.layout.geom import Box, Pin, Primitive, rect, union
+from uxio.layout.floorplan import Column, FlatDevice, columns, flatten
+from uxio.layout.primitives import primitive
+from uxio.layout.route import END_UM, PITCH_UM, Span, assign_tracks, pin, stub, track
+
+# Space between the device boxes of neighbouring columns: the widest same-layer spacing
+# among implants, threshold adjusts, diffusion and poly (nsd.1 dominates).
+COL_GAP_UM = snap_up(max(r("nsd.1"), r("hvtp.1"), r("difftap.3"), r("poly.2")))
+# Rows keep n diffusion clear of the n-well (difftap.9) and metal clear of the tracks.
+ROW_GAP_UM = snap_up(max(r("difftap.9"), r("m1.2")))
+PIN_LEN_UM = snap_up(2 * END_UM)
+# Between tiers: a p row's n-well and implants against the next tier's n row.
+TIER_GAP_UM = snap_up(max(ROW_GAP_UM, r("nsd.1")))
+EPS = 1e-6
+CHANNEL_GUESS_UM = 4.0  # a typical channel height, only used to choose the tier count
+
+
+@dataclass(frozen=True)
+class BlockLayout:
+    """A laid-out block: its flat cell, port pins, size and the routing layers it blocks."""
+
+    cell: gdstk.Cell
+    pins: tuple[Pin, ...]
+    size_um: tuple[float, float]
+    obstruct: tuple[str, ...]  # drawing layers covered by the cell (for the LEF OBS)
+    matched: tuple[str, ...]   # how each matched pair was drawn
+    devices: tuple[tuple[str, Box], ...]  # each placed device (a half: name + a/b) and its box
+
+    @property
+    def area_um2(self) -> float:
+        return self.size_um[0] * self.size_um[1]
+
+    def pin_nets(self) -> set[str]:
+        return {p.net for p in self.pins}
+
+    def write(self, path: Path) -> Path:
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(self.cell)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        lib.write_gds(str(path))
+        return path
+
+
+@dataclass
+class _Placed:
+    fd: FlatDevice
+    prim: Primitive
+    dx: float
+    dy: float
+
+    @property
+    def box(self) -> Box:
+        x0, y0, x1, y1 = self.prim.bbox
+        return (x0 + self.dx, y0 + self.dy, x1 + self.dx, y1 + self.dy)
+
+
+def _reach(prim: Primitive) -> list[tuple[str, Box, float, float]]:
+    """(pin, bar, x_lo, x_hi) for each met1 pin: how far the bar may be extended sideways in
+    met1 before it comes within a spacing of other metal of the device (unbounded: inf)."""
+    s = r("m1.2")
+    m1 = [p.bounding_box() for p in prim.cell.get_polygons(layer=LAYERS["met1"][0],
+                                                            datatype=LAYERS["met1"][1])]
+    out = []
+    for p in (p for p in prim.pins if p.layer == "met1"):
+        x0, y0, x1, y1 = p.box
+        lo, hi = -math.inf, math.inf
+        for (a0, b0), (a1, b1) in m1:
+            in_band = b1 > y0 - s + EPS and b0 < y1 + s - EPS
+            touches = a0 <= x1 + EPS and a1 >= x0 - EPS and b0 <= y1 + EPS and b1 >= y0 - EPS
+            if not in_band or touches:
+                continue
+            if a1 <= x0:
+                lo = max(lo, a1 + s)
+            elif a0 >= x1:
+                hi = min(hi, a0 - s)
+        out.append((p.net, p.box, lo, hi))
+    return out
+
+
+def _column_nets(col: Column) -> list[str]:
+    """Nets of a column, each once, in pin order (p device first)."""
+    nets: list[str] = []
+    for fd in (col.p, col.n):
+        if fd is not None:
+            nets += [n for _, n in fd.nets if n not in nets]
+    return nets
+
+
+def layout(block: Block, name: str | None = None, tiers: int | None = None) -> BlockLayout:
+    """Lay out block in `tiers` stacked tiers of (n row, channel, p row); by default as many as
+    make the cell roughly square. Nets that span tiers meet on met2 spines at the left edge."""
+    cell = gdstk.Cell(name or block.cell_name)
+    cols, matched = columns(flatten(block))
+    prims: dict[Device, Primitive] = {}
+
+    def prim(fd: FlatDevice) -> Primitive:
+        if fd.dev not in prims:
+            prims[fd.dev] = primitive(fd.dev)
+        return prims[fd.dev]
+
+    def height(fd: FlatDevice | None) -> float:
+        return 0.0 if fd is None else prim(fd).bbox[3] - prim(fd).bbox[1]
+
+    # Column widths: the widest device or the stubs; the columns of a matched quad all get
+    # the quad's widest so that its two devices share a centroid.
+    widths: list[float] = []
+    for col in cols:
+        stubs_w = (len(_column_nets(col)) - 1) * PITCH_UM + 2 * END_UM
+        devs = [fd for fd in (col.p, col.n) if fd is not None]
+        widths.append(snap_up(max([stubs_w] + [prim(fd).bbox[2] - prim(fd).bbox[0] for fd in devs])))
+    for _ in range(2):  # a column may sit in a p quad and an n quad
+        for q in {q for col in cols for q in col.quads}:
+            members = [i for i, col in enumerate(cols) if q in col.quads]
+            wq = max(widths[i] for i in members)
+            for i in members:
+                widths[i] = wq
+
+    # Tiers: break the column sequence into runs of about equal width, never inside a quad.
+    total_w = sum(widths) + COL_GAP_UM * len(widths)
+    row_h = max(height(c.p) for c in cols) + max(height(c.n) for c in cols) + CHANNEL_GUESS_UM
+    n_tiers = tiers or max(1, round(math.sqrt(total_w / row_h)))
+    runs: list[list[int]] = [[]]
+    acc = 0.0
+    for i, w in enumerate(widths):
+        if (runs[-1] and acc >= total_w * len(runs) / n_tiers
+                and not set(cols[i].quads) & set(cols[i - 1].quads)):
+            runs.append([])
+        runs[-1].append(i)
+        acc += w + COL_GAP_UM
+    tier_nets = [{n for i in run for n in _column_nets(cols[i])} for run in runs]
+    spines = sorted({n for k, ns in enumerate(tier_nets) for n in ns
+                     if any(n in other for j, other in enumerate(tier_nets) if j != k)})
+    x_first = PIN_LEN_UM + r("m1.2")
+    spine_x = {n: snap(x_first + END_UM + k * PITCH_UM) for k, n in enumerate(spines)}
+    x_cols = snap_up(x_first + len(spines) * PITCH_UM)
+    ports = set(block.ports)
+    pinned: set[str] = set()
+    pins: list[Pin] = []
+    spine_ys: dict[str, list[float]] = {}
+    devices: list[tuple[str, Box]] = []
+    y_base = 0.0
+    for run in runs:
+        tcols = [cols[i] for i in run]
+        placed = _place_columns(tcols, [widths[i] for i in run], x_cols, prim)
+        col_stubs, lo, hi = _stubs(block, placed)
+        n_stubs = {net: sum(1 for st in col_stubs for (n, _, _) in st if n == net) for net in lo}
+        here_pins = [n for n in lo if n in ports and n not in pinned]
+        pinned.update(here_pins)
+        routed = [n for n in lo if n_stubs[n] > 1 or n in here_pins or n in spine_x]
+        spans = [Span(n, 0.0 if n in here_pins else
+                      min(lo[n], spine_x.get(n, math.inf)) - END_UM, hi[n] + END_UM) for n in routed]
+        tracks = assign_tracks(spans)
+        n_h = max(height(c.n) for c in tcols)
+        p_h = max(height(c.p) for c in tcols)
+        ch_h = snap_up(2 * ROW_GAP_UM + max(len(set(tracks.values())), 1) * PITCH_UM)
+        track_y = {n: snap(y_base + n_h + ROW_GAP_UM + PITCH_UM / 2 + k * PITCH_UM)
+                   for n, k in tracks.items()}
+        # Devices: n row hangs from the channel, p row stands on it.
+        for col, _, _, ps in placed:
+            for pl in ps:
+                pl.dy = snap(pl.dy + y_base + n_h + (ch_h if pl.fd is col.p else 0.0))
+                cell.add(gdstk.Reference(pl.prim.cell, (pl.dx, pl.dy)))
+                devices.append((pl.fd.name, pl.box))
+        for stubs in col_stubs:
+            for net, sx, bars in stubs:
+                boxes = [(b[0] + pl.dx, b[1] + pl.dy, b[2] + pl.dx, b[3] + pl.dy) for pl, b in bars]
+                ys = [snap((b[1] + b[3]) / 2) for b in boxes] + ([track_y[net]] if net in track_y else [])
+                if len(ys) < 2:
+                    continue  # a lone pin of an unrouted net
+                for b in boxes:  # the bar reaches out to the stub in met1
+                    rect(cell, "met1", (min(b[0], sx - END_UM), b[1], max(b[2], sx + END_UM), b[3]))
+                stub(cell, sx, ys)
+        for sp in spans:
+            y = track_y[sp.net]
+            track(cell, y, sp.x0, sp.x1)
+            if sp.net in spine_x:
+                spine_ys.setdefault(sp.net, []).append(y)
+            if sp.net in here_pins:
+                pins.append(pin(cell, sp.net, "met1", track(cell, y, 0.0, PIN_LEN_UM)))
+        _wells(cell, placed)
+        y_base = snap(y_base + n_h + ch_h + p_h + TIER_GAP_UM)
+    for net, ys in spine_ys.items():
+        stub(cell, spine_x[net], ys)
+    if ports - pinned:
+        raise ValueError(f"{block.cell_name}: ports {sorted(ports - pinned)} reach no device")
+
+    cell.flatten()
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    return _finish(cell, pins, (snap(bx0), snap(by0), snap(bx1), snap(by1)), tuple(matched),
+                   devices)
+
+
+def _place_columns(cols: list[Column], widths: list[float], x: float, prim) -> list:
+    """Columns left to right from x; a device is centred in its column, n devices hang from
+    y=0 and p devices stand on y=0 (the tier moves them later). Runs of pfets with different
+    body nets are a well spacing apart."""
+    placed: list[tuple[Column, float, float, list[_Placed]]] = []
+    prev_body: str | None = None
+    for col, inner in zip(cols, widths):
+        if col.p is not None:
+            body = col.p.net("b")
+            if prev_body is not None and body != prev_body:
+                x += snap_up(r("nwell.2a") - COL_GAP_UM)
+            prev_body = body
+        x0 = snap(x + COL_GAP_UM / 2)
+        ps: list[_Placed] = []
+        for fd in (f for f in (col.p, col.n) if f is not None):
+            b = prim(fd).bbox
+            dx = snap(x0 + (inner - (b[2] - b[0])) / 2 - b[0])
+            dy = -b[1] if fd is col.p else -b[3]
+            ps.append(_Placed(fd, prim(fd), dx, snap(dy)))
+        placed.append((col, x0, inner, ps))
+        x = x0 + inner + COL_GAP_UM / 2
+    return placed
+
+
+def _stubs(block: Block, placed: list):
+    """Stubs: one per net and column, at an x every bar of the net can be extended to (if the
+    bars' reaches do not overlap, one per device); placed earliest-deadline first. Returns
+    the stubs of each column and each net's leftmost and rightmost stub x."""
+    reach = {pl.fd.dev: _reach(pl.prim) for _, _, _, ps in placed for pl in ps}
+    col_stubs: list[list[tuple[str, float, list[tuple[_Placed, Box]]]]] = []
+    lo: dict[str, float] = {}
+    hi: dict[str, float] = {}
+    for col, x0, inner, ps in placed:
+        want: dict[str, list[tuple[tuple[_Placed, Box], float, float]]] = {}
+        for pl in ps:
+            for pin_, bar, a, b in reach[pl.fd.dev]:
+                want.setdefault(pl.fd.net(pin_), []).append(
+                    ((pl, bar), max(a + pl.dx, x0) + END_UM, min(b + pl.dx, x0 + inner) - END_UM))
+        groups: list[tuple[str, float, float, list[tuple[_Placed, Box]]]] = []
+        for net, bars in want.items():
+            a, b = max(x[1] for x in bars), min(x[2] for x in bars)
+            if a <= b:
+                groups.append((net, a, b, [x[0] for x in bars]))
+            else:
+                groups += [(net, x[1], x[2], [x[0]]) for x in bars]
+        stubs, last = [], -math.inf
+        for net, a, b, bars in sorted(groups, key=lambda g: (g[2], g[1])):
+            sx = snap_up(max(a, last + PITCH_UM))
+            if sx > b + EPS:
+                raise ValueError(f"{block.cell_name}: no room for a stub of net {net} in column "
+                                 f"at x={x0:.3f}")
+            stubs.append((net, sx, bars))
+            last = sx
+            lo[net] = min(lo.get(net, sx), sx)
+            hi[net] = max(hi.get(net, sx), sx)
+        col_stubs.append(stubs)
+    return col_stubs, lo, hi
+
+
+def _wells(cell: gdstk.Cell, placed: list) -> None:
+    """One n-well over each run of neighbouring pfets with the same body net."""
+    run: list = []
+    runs: list[list] = []
+    for col, _, _, ps in placed:
+        if col.p is None:
+            continue
+        pl = next(p for p in ps if p.fd is col.p)
+        if run and run[-1].fd.net("b") != col.p.net("b"):
+            runs.append(run)
+            run = []
+        run.append(pl)
+    if run:
+        runs.append(run)
+    for run in runs:
+        if len(run) > 1:
+            rect(cell, "nwell", union(*(p.box for p in run)))
+
+
+def _finish(cell: gdstk.Cell, pins: list[Pin], bbox: Box, matched: tuple[str, ...],
+            devices: list[tuple[str, Box]]) -> BlockLayout:
+    """Move the drawing so the bounding box starts at the origin and mark the boundary."""
+    dx, dy = -bbox[0], -bbox[1]
+    moved = gdstk.Cell(cell.name)
+    for poly in cell.polygons:
+        moved.add(poly.copy().translate(dx, dy))
+    for lab in cell.labels:
+        lab = lab.copy()
+        lab.origin = (snap(lab.origin[0] + dx), snap(lab.origin[1] + dy))
+        moved.add(lab)
+    w, h = snap(bbox[2] - bbox[0]), snap(bbox[3] - bbox[1])
+    rect(moved, "prbndry", (0.0, 0.0, w, h))
+    layers = {(p.layer, p.datatype) for p in moved.polygons}
+    obstruct = tuple(n for n in ("li", "met1", "met2") if LAYERS[n] in layers)
+    placed = tuple((n, (snap(b[0] + dx), snap(b[1] + dy), snap(b[2] + dx), snap(b[3] + dy)))
+                   for n, b in devices)
+    return BlockLayout(moved, tuple(p.moved(dx, dy) for p in pins), (w, h), obstruct, matched,
+                       placed)
+
+
+def write_gds(block: Block, path: Path) -> BlockLayout:
+    lay = layout(block)
+    lay.write(path)
+    return lay
