@@ -105,7 +105,7 @@ ROWS: tuple[SpecRow, ...] = (
 )
 
 ROW_IDS = tuple(r.id for r in ROWS)
-FROZEN = False  # set by the milestone 1 spec freeze
+FROZEN = True  # milestone 1 spec freeze: every row confirmed by uxio.hand.spec_rows
 
 
 def row(row_id: str) -> SpecRow:
