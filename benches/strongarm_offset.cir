@@ -7,7 +7,7 @@
 .temp {{temp_c}}
 .param vdd={{vdd_v}}
 Vdd vdd 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} 1n 50p 50p 3n 10n)
+Vclk clk 0 pulse(0 {vdd} 0.2n 50p 50p 3n 10n)
 Vinn inn 0 {{vcm_v}}
 Vinp inp 0 {{vcm_v}}
 Xdut clk inp inn outp outn sr_q q vdd 0 {{subckt}}
@@ -19,12 +19,14 @@ while run < {{runs}}
   let lo = -{{span_v}}
   let hi = {{span_v}}
   let step = 0
+  let nmeas = 0
   while step < {{steps}}
     let mid = (lo + hi) / 2
     let vp = {{vcm_v}} + mid
     alter vinp dc = vp
-    tran 10p 3n
-    meas tran qv find v(sr_q) at=3n
+    tran 20p 1.6n
+    meas tran qv find v(sr_q) at=1.5n
+    let nmeas = nmeas + 1 + 0 * qv
     if qv > {{vdd_v}} / 2
       let hi = mid
     else
@@ -34,7 +36,7 @@ while run < {{runs}}
     let step = step + 1
   end
   let vos = (lo + hi) / 2
-  echo "@@ run $&run vos $&vos"
+  echo "@@ run $&run vos $&vos nmeas $&nmeas"
   let run = run + 1
 end
 .endc

@@ -5,7 +5,6 @@ from __future__ import annotations
 import dataclasses
 import json
 import re
-from pathlib import Path
 
 import pytest
 
@@ -14,7 +13,7 @@ from uxio.circuit.block import wire
 from uxio.circuit.cells import Nand2
 from uxio.circuit.logic_control import LogicControl, LogicControlP, Nand3
 from uxio.configs import get_config
-from uxio.kit.devices import ParameterError, nfet, pfet
+from uxio.kit.devices import ParameterError
 from uxio.sim.ngspice import REPO
 from uxio.views.verilog import gate_table, verilog
 

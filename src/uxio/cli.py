@@ -109,6 +109,36 @@ def cmd_check(args: argparse.Namespace) -> int:
     return 1 if failed(verdicts, args.strict) else 0
 
 
+def cmd_signoff(args: argparse.Namespace) -> int:
+    from uxio.signoff import flow
+    from uxio.signoff._tools import SignoffError
+    try:
+        so, _ = flow.run(args.block, get_config(args.config), "full" if args.full else "short",
+                         BUILD, log=lambda m: print(f"== {m}", file=sys.stderr))
+    except SignoffError as exc:
+        print(f"uxio: error: {exc}", file=sys.stderr)
+        return 2
+    for p in so.problems():
+        print(f"FAIL {p}")
+    print(f"signoff {args.block}: DRC magic {so.magic.errors} / klayout {so.klayout.errors}, "
+          f"LVS {'clean' if so.lvs.clean else 'NOT clean'}, area {so.area_mm2:.5f} mm2, "
+          f"{'CLEAN' if so.clean else 'FAILED'}")
+    return 0 if so.clean else 1
+
+
+def cmd_agree(args: argparse.Namespace) -> int:
+    from uxio.agree import run_all
+
+    cfg = get_config(args.config)
+    results = run_all(cfg, BUILD, "full" if args.full else "short", VIEWS / cfg.name,
+                      write_views=args.write_views)
+    for r in results:
+        print(r.summary())
+    bad = sum(not r.ok for r in results)
+    print(f"agreement: {len(results) - bad} passed, {bad} failed")
+    return 1 if bad else 0
+
+
 TOOLS = {"ngspice": "simulation", "openvaf": "Verilog-A models", "iverilog": "logic views",
          "vvp": "logic views", "magic": "DRC and extraction", "netgen": "LVS",
          "klayout": "DRC"}
@@ -152,10 +182,25 @@ def parser() -> argparse.ArgumentParser:
     s.add_argument("--config", default="default")
     s.add_argument("--publish", action="store_true", help="copy the datasheet into datasheets/")
     s.set_defaults(func=cmd_char)
+    s = sub.add_parser("agree", help="behavioural views against the transistor netlists")
+    g = s.add_mutually_exclusive_group()
+    g.add_argument("--short", action="store_true", help="CI form (default)")
+    g.add_argument("--full", action="store_true")
+    s.add_argument("--config", default="default")
+    s.add_argument("--write-views", action="store_true",
+                   help="rewrite the committed .v/.va views from this run's fit")
+    s.set_defaults(func=cmd_agree)
     s = sub.add_parser("check", help="hold all results against the specification")
     s.add_argument("--config", default="default")
     s.add_argument("--strict", action="store_true", help="a NOT MEASURED row also fails")
     s.set_defaults(func=cmd_check)
+    s = sub.add_parser("signoff", help="layout, DRC, LVS, RC extraction and extracted benches")
+    s.add_argument("block")
+    g = s.add_mutually_exclusive_group()
+    g.add_argument("--short", action="store_true", help="CI form (default)")
+    g.add_argument("--full", action="store_true", help="datasheet form")
+    s.add_argument("--config", default="default")
+    s.set_defaults(func=cmd_signoff)
     return p
 
 

@@ -35,6 +35,8 @@ def render(res: dict, plots: list[Path]) -> str:
                 f"{_fmt(spec.limit_max)} | {spec.unit} | {_fmt(sch and round(sch['value'], 4))} | "
                 f"{_fmt(ext and round(ext['value'], 4))} | {_cond(w)} | {'PASS' if ok else 'FAIL'} |")
         lines.append("")
+    if res.get("signoff"):
+        lines += _signoff(res["signoff"])
     if res["figures"]:
         lines += ["## Other measured figures", "", "| Figure | Value | Unit | Netlist | Worst at | Note |",
                   "|---|---|---|---|---|---|"]
@@ -60,3 +62,22 @@ def render(res: dict, plots: list[Path]) -> str:
     for p in plots:
         lines += [f"![{p.stem}]({p.name})", ""]
     return "\n".join(lines)
+
+
+def _signoff(so: dict) -> list[str]:
+    """The layout sign-off of `uxio signoff`: DRC counts, LVS verdict, area, extraction."""
+    lvs = "clean" if so["lvs_clean"] else (
+        f"NOT clean (unique match {so['lvs_match_unique']}, property errors "
+        f"{so['lvs_property_errors']}, black boxes {so['lvs_black_boxes'] or 'none'}, "
+        f"pin mismatch {so['lvs_pin_mismatch']})")
+    w, h = so["size_um"]
+    out = ["## Layout sign-off", "", "| Check | Result |", "|---|---|",
+           f"| Magic DRC, drc(full) | {so['magic_drc_errors']} errors |",
+           f"| KLayout DRC, sky130A_mr.drc (feol, beol, offgrid) | {so['klayout_drc_errors']} errors |",
+           f"| Netgen LVS with device sizes | {lvs} |",
+           f"| Area (bounding box) | {w:g} x {h:g} um = {so['area_mm2']:.5f} mm2 |",
+           f"| RC extraction | {so['pex']['resistors']} R, {so['pex']['capacitors']} C, "
+           f"{so['pex']['total_c_f'] * 1e15:.0f} fF |",
+           f"| Verdict | {'CLEAN' if so['clean'] else 'FAILED'} |", ""]
+    out += [f"- {p}" for p in so["problems"]]
+    return out + ([""] if so["problems"] else [])

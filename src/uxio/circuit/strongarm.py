@@ -77,9 +77,9 @@ class StrongArm(Block):
     devices are long enough that their mismatch, divided by the integration gain, stays below
     the pair's, and the tail is wide so the decision at 10 mV is well inside 1 ns."""
 
-    w_in_um: float = 20.0
+    w_in_um: float = 40.0
     l_in_um: float = 0.5
-    nf_in: int = 4
+    nf_in: int = 8
     in_flavour: str = "nfet_01v8_lvt"
     w_inn_um: float | None = None  # width of the inn device when it differs (planted fault)
     w_latn_um: float = 4.0
@@ -89,6 +89,7 @@ class StrongArm(Block):
     w_tail_um: float = 8.0
     nf_tail: int = 2
     w_pre_um: float = 1.0
+    buf: Inverter = field(default_factory=Inverter)
     sr: Nand2 = field(default_factory=Nand2)
     dff: DffFall = field(default_factory=DffFall)
 
@@ -125,8 +126,14 @@ class StrongArm(Block):
             wire(pre, "MR2", "outp", "clk", "vdd", "vdd"),
             wire(pre, "MR3", "xn", "clk", "vdd", "vdd"),
             wire(pre, "MR4", "xp", "clk", "vdd", "vdd"),
+            # Two inverters buffer each output: the SR latch's input capacitance depends on its
+            # state, and unbuffered it gave a state-dependent offset of several mV.
+            wire(self.buf, "IB1", "outn", "bn1", "vdd", "vss"),
+            wire(self.buf, "IB2", "outp", "bp1", "vdd", "vss"),
+            wire(self.buf, "IB3", "bn1", "sn", "vdd", "vss"),
+            wire(self.buf, "IB4", "bp1", "sp", "vdd", "vss"),
             # NAND SR latch: outn low sets sr_q, outp low resets it
-            wire(self.sr, "XS1", "outn", "sr_qb", "sr_q", "vdd", "vss"),
-            wire(self.sr, "XS2", "outp", "sr_q", "sr_qb", "vdd", "vss"),
+            wire(self.sr, "XS1", "sn", "sr_qb", "sr_q", "vdd", "vss"),
+            wire(self.sr, "XS2", "sp", "sr_q", "sr_qb", "vdd", "vss"),
             wire(self.dff, "XFF", "sr_q", "clk", "q", "vdd", "vss"),
         ]

@@ -1,7 +1,8 @@
 """SKY130 device primitives used by uxio, each checking its own parameters against the kit.
 
 Geometry is in microns: the kit's model library sets `.option scale=1.0u`, so the SPICE
-instance takes w=1.0 for 1 um. Limits come from the kit's device documentation
+instance takes w=1.0 for 1 um. Multiplicity is emitted as ngspice's `m=`: the kit subcircuits'
+own `mult` parameter was measured to change nothing in the combined library. Limits come from the kit's device documentation
 (sky130_fd_pr) and its rule deck.
 """
 from __future__ import annotations
@@ -84,7 +85,7 @@ class Mosfet(Device):
         return f"sky130_fd_pr__{self.flavour}"
 
     def spice_params(self) -> dict[str, object]:
-        return {"w": self.w_um, "l": self.l_um, "nf": self.nf, "mult": self.mult}
+        return {"w": self.w_um, "l": self.l_um, "nf": self.nf, "m": self.mult}
 
     def scaled(self, w_factor: float) -> "Mosfet":
         """The same device with its width scaled, snapped to the grid (used for planted faults)."""
@@ -127,7 +128,7 @@ class ResXhighPo(Device):
         return "sky130_fd_pr__res_xhigh_po_" + f"{self.w_um:.2f}".replace(".", "p")
 
     def spice_params(self) -> dict[str, object]:
-        return {"l": self.l_um, "mult": self.mult}
+        return {"l": self.l_um, "m": self.mult}
 
 
 MIM_SIDE_MIN_UM, MIM_SIDE_MAX_UM = 2.0, 30.0
@@ -155,7 +156,7 @@ class CapMimM3(Device):
         return "sky130_fd_pr__cap_mim_m3_1"
 
     def spice_params(self) -> dict[str, object]:
-        return {"w": self.w_um, "l": self.l_um, "mult": self.mult}
+        return {"w": self.w_um, "l": self.l_um, "m": self.mult}
 
 
 PNP_SIZES = ("W0p68L0p68", "W3p40L3p40")
@@ -179,4 +180,4 @@ class Pnp05v5(Device):
         return f"sky130_fd_pr__pnp_05v5_{self.size}"
 
     def spice_params(self) -> dict[str, object]:
-        return {"mult": self.mult}
+        return {"m": self.mult}

@@ -168,3 +168,16 @@ def op_points(devs: tuple[tuple[Mosfet, float, float], ...], corner: str = "tt",
 def op_point(dev: Mosfet, vgs_v: float, vds_v: float, corner: str = "tt",
              temp_c: float = 27.0) -> OpPoint:
     return op_points(((dev, vgs_v, vds_v),), corner, temp_c)[0]
+
+
+def mim_f(w_um: float, l_um: float, cap_corner: str = "nom") -> float:
+    """cap_mim_m3_1 capacitance by the kit's formula (TEXT): ca (w + dw)(l + dw). The kit's
+    subckt takes `mult` only into its mismatch term, not into the capacitance."""
+    text = (_continuous() / f"parameters_cap_{cap_corner}.spice").read_text()
+    ca = re.search(r"sw_cap_mim_ca\s*=\s*\{([^}]*)\}", text)
+    dw = re.search(r"sw_cap_mim_dw\s*=\s*\{([^}]*)\}", text)
+    if not ca or not dw:
+        raise ParameterError(f"parameters_cap_{cap_corner}.spice: no MiM area capacitance")
+    ca_f = _num(ca.group(1), {"corner_factor": 1.0})
+    dw_um = _num(dw.group(1), {"corner_factor": 1.0}) * 1e6
+    return ca_f * (w_um + dw_um) * (l_um + dw_um)

@@ -1,0 +1,106 @@
+"""Hot flag: trip temperature up and down (so the flag's hysteresis in kelvin), its spread over
+process corners at nominal VDD, and its shift with VDD (the ladder tap is a fraction of VDD).
+
+benches/hotflag_temp.cir sweeps temperature up then down in one process per corner. Short
+form: every corner at nominal VDD, tt also at VDD +-tol. Full form: every corner at all three.
+The block has no spec row of its own; its figures are held by tests/test_hotflag.py.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from uxio.char._common import write_netlist
+from uxio.circuit.hotflag import HotFlag
+from uxio.configs import Config
+from uxio.hand import hotflag as hand
+from uxio.sim.ngspice import Job, model_lib_line, render, run_jobs
+from uxio.spec.results import Figure, Results
+
+BLOCK = "hotflag"
+T_LO_C, T_HI_C, T_STEP_C = -40.0, 150.0, 0.5
+
+
+def block(cfg: Config) -> HotFlag:
+    return HotFlag()
+
+
+def scales(cfg: Config, form: str, corner: str) -> tuple[float, ...]:
+    lo, hi = 1 - cfg.vdd_tol, 1 + cfg.vdd_tol
+    return (lo, 1.0, hi) if form == "full" or corner == "tt" else (1.0,)
+
+
+def characterize(cfg: Config, form: str, build: Path, dut: HotFlag | None = None) -> Results:
+    dut = dut or block(cfg)
+    net, sub = write_netlist(dut, build / cfg.name / BLOCK)
+    jobs = []
+    for c in cfg.corners:
+        vdds = " ".join(f"{cfg.vdd_int_v * s:.4g}" for s in scales(cfg, form, c))
+        jobs.append(Job(c, render("hotflag_temp.cir", models=model_lib_line(c), netlist=net,
+                                  subckt=sub, vdd_nom_v=cfg.vdd_int_v, vdd_v=vdds, t_lo_c=T_LO_C,
+                                  t_hi_c=T_HI_C, t_step_c=T_STEP_C),
+                        len(scales(cfg, form, c))))
+    recs = run_jobs(jobs, BLOCK)
+
+    res = Results(BLOCK, cfg.name, form)
+    for c, rs in zip(cfg.corners, recs):
+        for r in rs:
+            res.points.append({
+                "corner": c, "vdd_scale": round(r["vdd_v"] / cfg.vdd_int_v, 4),
+                "t_up_c": r["tup"], "t_dn_c": r["tdn"], "hys_k": r["tup"] - r["tdn"],
+                "vbe_trip_v": r["vbe_up"], "vtap_v": r["vtap"], "vbe27_v": r["vbe27"],
+                "idd27_ua": -r["idd27"] * 1e6})
+    nom = [p for p in res.points if p["vdd_scale"] == 1.0]
+    tt = next(p for p in nom if p["corner"] == "tt")
+    cond = lambda p: {"corner": p["corner"], "vdd_scale": p["vdd_scale"]}  # noqa: E731
+    res.figures.append(Figure("trip temperature, rising (tt, nominal VDD)", round(tt["t_up_c"], 2),
+                              "C", cond(tt), note="sweep step %g K" % T_STEP_C))
+    hi = max(nom, key=lambda p: p["t_up_c"])
+    lo = min(nom, key=lambda p: p["t_up_c"])
+    res.figures.append(Figure("trip temperature spread over corners (nominal VDD)",
+                              round(hi["t_up_c"] - lo["t_up_c"], 2), "K",
+                              {"hottest": cond(hi), "coolest": cond(lo)},
+                              note=f"{lo['t_up_c']:.2f} .. {hi['t_up_c']:.2f} C"))
+    wh = min(res.points, key=lambda p: p["hys_k"])
+    res.figures.append(Figure("flag hysteresis, smallest", round(wh["hys_k"], 2), "K", cond(wh)))
+    ends = sorted((p for p in res.points if p["corner"] == "tt"), key=lambda p: p["vdd_scale"])
+    res.figures.append(Figure("trip temperature shift over VDD +-tol (tt)",
+                              round(ends[0]["t_up_c"] - ends[-1]["t_up_c"], 2), "K",
+                              {"corner": "tt", "vdd_scales": [p["vdd_scale"] for p in ends]},
+                              note="the tap is a fraction of VDD; VBE is not"))
+    h = hand.trip(dut)
+    res.hand = {"trip temperature C (tt, nominal VDD)": {"hand": round(h.t_trip_c, 2),
+                                                         "sim": round(tt["t_up_c"], 2)},
+                "flag hysteresis K (tt)": {"hand": round(h.hys_k, 2), "sim": round(tt["hys_k"], 2)},
+                "VBE slope mV/K": {"hand": round(h.slope_mv_k, 3),
+                                   "sim": round(1e3 * (tt["vbe_trip_v"] - tt["vbe27_v"])
+                                                / (tt["t_up_c"] - 27.0), 3)}}
+    return res
+
+
+def plots(res: dict, folder: Path) -> list[Path]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    pts = res["points"]
+    fig, (a, b) = plt.subplots(1, 2, figsize=(10, 4.2))
+    nom = [p for p in pts if p["vdd_scale"] == 1.0]
+    x = [p["corner"] for p in nom]
+    a.plot(x, [p["t_up_c"] for p in nom], "^", ms=9, label="rises (heating)")
+    a.plot(x, [p["t_dn_c"] for p in nom], "v", ms=9, label="falls (cooling)")
+    a.set_ylabel("flag trip temperature (C)")
+    a.set_title("Trip temperature over corners, nominal VDD")
+    a.legend(fontsize=8)
+    for k in dict.fromkeys(p["corner"] for p in pts):
+        ps = sorted((p for p in pts if p["corner"] == k), key=lambda p: p["vdd_scale"])
+        if len(ps) > 1:
+            b.plot([p["vdd_scale"] for p in ps], [p["t_up_c"] for p in ps], "o-", label=k)
+    b.set_xlabel("VDD / nominal")
+    b.set_ylabel("rising trip temperature (C)")
+    b.set_title("Trip temperature vs VDD (tap is a VDD fraction)")
+    b.legend(fontsize=8)
+    fig.tight_layout()
+    path = folder / "hotflag_trip.png"
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+    return [path]

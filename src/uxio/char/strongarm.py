@@ -1,0 +1,142 @@
+"""StrongARM comparator: offset by fixed-seed Monte Carlo, decision delay over PVT.
+
+Offset: the trip point of each Monte Carlo run (binary search, benches/strongarm_offset.cir)
+on *_mm corners; the spec row carries the RMS input offset sqrt(mean^2 + sigma^2), so a
+systematic offset (for instance a mis-sized input device) counts against the limit as well as
+the random part. Delay: clock 50% to SR-latch output 50% at 10 mV (and 1 mV in the full form).
+"""
+from __future__ import annotations
+
+import dataclasses
+import math
+import statistics
+from pathlib import Path
+
+from uxio.char._common import write_netlist
+from uxio.circuit.strongarm import StrongArm
+from uxio.configs import Config
+from uxio.hand import strongarm as hand
+from uxio.sim.ngspice import Job, SimulationError, model_lib_line, render, run_jobs
+from uxio.sim.pvt import mc_runs, pvt_points
+from uxio.spec.results import Figure, Results, RowResult
+
+BLOCK = "strongarm"
+PERIOD_S = 5e-9
+SPAN_V = 0.08  # binary-search range: wide enough for the planted half-width fault
+STEPS = 10  # 0.16 mV resolution
+OD_SPEC_V = 0.01
+
+
+def block(cfg: Config) -> StrongArm:
+    return StrongArm()
+
+
+def offset_decks(cfg: Config, form: str, net: Path, sub: str) -> list[tuple[str, int, int, str]]:
+    """(corner, seed, runs, deck): short = tt_mm only; full = tt_mm and the extreme corners.
+    Runs are split over decks (one per core), each with its own fixed seed."""
+    corners = ["tt_mm"] if form == "short" else ["tt_mm", "ss_mm", "ff_mm", "sf_mm", "fs_mm"]
+    total = mc_runs(cfg, form)
+    parts = 2 if form == "short" else 4
+    out = []
+    for corner in corners:
+        for k in range(parts):
+            runs = total // parts + (1 if k < total % parts else 0)
+            seed = cfg.seed + k
+            deck = render("strongarm_offset.cir", models=model_lib_line(corner), netlist=net,
+                          subckt=sub, temp_c=27.0, vdd_v=cfg.vdd_int_v, vcm_v=cfg.vdd_int_v / 2,
+                          seed=seed, runs=runs, span_v=SPAN_V, steps=STEPS)
+            out.append((corner, seed, runs, deck))
+    return out
+
+
+def characterize(cfg: Config, form: str, build: Path, dut: StrongArm | None = None) -> Results:
+    dut = dut or block(cfg)
+    out = build / cfg.name / BLOCK
+    net, sub = write_netlist(dut, out)
+    ods = [OD_SPEC_V] if form == "short" else [OD_SPEC_V, 0.001]
+    pts = pvt_points(cfg, form)
+    jobs = []
+    for p in pts:
+        vdd = cfg.vdd_int_v * p.vdd_scale
+        deck = render("strongarm_delay.cir", models=model_lib_line(p.corner), netlist=net,
+                      subckt=sub, temp_c=p.temp_c, vdd_v=vdd, vcm_v=vdd / 2, period_s=PERIOD_S,
+                      tstop_s=3.4 * PERIOD_S, t_q_s=3 * PERIOD_S - 0.1e-9,
+                      overdrives_v=" ".join(f"{o:g}" for o in ods))
+        jobs.append(Job(p.label, deck, len(ods)))
+    mc = offset_decks(cfg, form, net, sub)
+    jobs += [Job(f"offset {c} seed={s} x{n}", d, n) for c, s, n, d in mc]
+    recs = run_jobs(jobs, BLOCK)
+
+    res = Results(BLOCK, cfg.name, form)
+    for p, rs in zip(pts, recs[:len(pts)]):
+        vdd = cfg.vdd_int_v * p.vdd_scale
+        for r in rs:
+            # td at the sentinel (end of the run) means sr_q never flipped: no decision.
+            res.points.append({**p.as_dict(), "overdrive_mv": r["od"] * 1e3,
+                               "td_r_ns": r["td_r"] * 1e9, "td_f_ns": r["td_f"] * 1e9,
+                               "ff_ok": r["q2"] > vdd / 2,
+                               "decided": max(r["td_r"], r["td_f"]) < PERIOD_S})
+    spec_pts = [q for q in res.points if abs(q["overdrive_mv"] - OD_SPEC_V * 1e3) < 1e-6]
+    w = max(spec_pts, key=lambda q: max(q["td_r_ns"], q["td_f_ns"]))
+    td = max(w["td_r_ns"], w["td_f_ns"])
+    cond = {k: w[k] for k in ("corner", "vdd_scale", "temp_c")}
+    res.rows.append(RowResult("dyncomp_delay", round(td, 4), "ns",
+                              {**cond, "overdrive_mv": OD_SPEC_V * 1e3,
+                               "decided": w["decided"]}))
+    if not all(q["ff_ok"] for q in res.points):
+        bad = [q for q in res.points if not q["ff_ok"]]
+        res.figures.append(Figure("flip-flop failed to capture", len(bad), "points", bad[0]))
+
+    offset_into(res, mc, recs[len(pts):])
+
+    # Hand estimates beside the simulation (same dataclass, kit values).
+    res.hand = {
+        "offset_sigma_mv": round(hand.offset_sigma_mv(dut), 4),
+        "offset_terms_mv": {k: round(v, 4) for k, v in hand.offset_terms_mv(dut).items()},
+        "delay_ns": {p.label: round(hand.delay_ns(dut, OD_SPEC_V, cfg.vdd_int_v * p.vdd_scale,
+                                                  p.corner, p.temp_c), 4) for p in pts},
+        "delay_1mv_ns_tt": round(hand.delay_ns(dut, 0.001, cfg.vdd_int_v), 4),
+    }
+    return res
+
+
+def offset_into(res: Results, mc: list[tuple[str, int, int, str]],
+                recs: list[list[dict[str, float]]]) -> None:
+    """Offset statistics per corner into res: figures, the spec row, the raw runs."""
+    by_corner: dict[str, list[float]] = {}
+    seeds: dict[str, list[int]] = {}
+    for (corner, seed, _, _), rs in zip(mc, recs):
+        if any(r["nmeas"] != STEPS for r in rs):
+            raise SimulationError(f"offset {corner} seed={seed}: a trip decision was not read")
+        by_corner.setdefault(corner, []).extend(r["vos"] * 1e3 for r in rs)
+        seeds.setdefault(corner, []).append(seed)
+    stats = {}
+    for corner, v in by_corner.items():
+        m, s = statistics.mean(v), statistics.stdev(v)
+        stats[corner] = {"mean_mv": m, "sigma_mv": s, "rms_mv": math.sqrt(m * m + s * s),
+                         "runs": len(v), "seeds": seeds[corner]}
+        for what, val in (("mean", m), ("sigma", s)):
+            res.figures.append(Figure(f"offset {what} {corner}", round(val, 4), "mV",
+                                      {"corner": corner, "seeds": seeds[corner],
+                                       "runs": len(v)}))
+    wc = max(stats, key=lambda c: stats[c]["rms_mv"])
+    res.rows.append(RowResult("dyncomp_offset_sigma", round(stats[wc]["rms_mv"], 4), "mV",
+                              {"corner": wc, "seeds": stats[wc]["seeds"],
+                               "runs": stats[wc]["runs"], "value": "rms incl. mean",
+                               "mean_mv": round(stats[wc]["mean_mv"], 4),
+                               "sigma_mv": round(stats[wc]["sigma_mv"], 4)}))
+    res.points.append({"offset_mv": by_corner, "offset_stats": stats})
+
+
+def offset_only(cfg: Config, form: str, build: Path, dut: StrongArm,
+                runs: int | None = None) -> Results:
+    """Just the Monte Carlo offset (fault checks): runs overrides the form's count."""
+    out = build / cfg.name / f"{BLOCK}_offset"
+    net, sub = write_netlist(dut, out)
+    if runs is not None:
+        cfg = dataclasses.replace(cfg, mc_runs_short=max(runs, 10))
+    mc = offset_decks(cfg, form, net, sub)
+    recs = run_jobs([Job(f"offset {c} seed={s} x{n}", d, n) for c, s, n, d in mc], BLOCK)
+    res = Results(BLOCK, cfg.name, form)
+    offset_into(res, mc, recs)
+    return res
