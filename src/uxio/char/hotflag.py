@@ -1,9 +1,11 @@
 """Hot flag: trip temperature up and down (so the flag's hysteresis in kelvin), its spread over
-process corners at nominal VDD, and its shift with VDD (the ladder tap is a fraction of VDD).
+process corners at nominal VDD, and its shift with VDD (held small: vref is I*R, not a VDD
+fraction).
 
-benches/hotflag_temp.cir sweeps temperature up then down in one process per corner. Short
-form: every corner at nominal VDD, tt also at VDD +-tol. Full form: every corner at all three.
-The block has no spec row of its own; its figures are held by tests/test_hotflag.py.
+benches/hotflag_temp.cir sweeps temperature up then down in one process per corner, every
+corner at VDD nominal and +-tol in both forms. The short form sweeps 20..150 C in 1 K steps
+(the flag trips near 105 C; 27 C is kept for the bias point), the full form -40..150 C in
+0.25 K steps. The block has no spec row of its own; its figures are held by tests/test_hotflag.py.
 """
 from __future__ import annotations
 
@@ -17,28 +19,28 @@ from uxio.sim.ngspice import Job, model_lib_line, render, run_jobs
 from uxio.spec.results import Figure, Results
 
 BLOCK = "hotflag"
-T_LO_C, T_HI_C, T_STEP_C = -40.0, 150.0, 0.5
+# (low, high, step) of the temperature sweep per form
+SWEEP_C = {"short": (20.0, 150.0, 1.0), "full": (-40.0, 150.0, 0.25)}
 
 
 def block(cfg: Config) -> HotFlag:
     return HotFlag()
 
 
-def scales(cfg: Config, form: str, corner: str) -> tuple[float, ...]:
-    lo, hi = 1 - cfg.vdd_tol, 1 + cfg.vdd_tol
-    return (lo, 1.0, hi) if form == "full" or corner == "tt" else (1.0,)
+def scales(cfg: Config) -> tuple[float, ...]:
+    return (1 - cfg.vdd_tol, 1.0, 1 + cfg.vdd_tol)
 
 
 def characterize(cfg: Config, form: str, build: Path, dut: HotFlag | None = None) -> Results:
     dut = dut or block(cfg)
     net, sub = write_netlist(dut, build / cfg.name / BLOCK)
     jobs = []
+    t_lo, t_hi, t_step = SWEEP_C[form]
+    vdds = " ".join(f"{cfg.vdd_int_v * s:.4g}" for s in scales(cfg))
     for c in cfg.corners:
-        vdds = " ".join(f"{cfg.vdd_int_v * s:.4g}" for s in scales(cfg, form, c))
         jobs.append(Job(c, render("hotflag_temp.cir", models=model_lib_line(c), netlist=net,
-                                  subckt=sub, vdd_nom_v=cfg.vdd_int_v, vdd_v=vdds, t_lo_c=T_LO_C,
-                                  t_hi_c=T_HI_C, t_step_c=T_STEP_C),
-                        len(scales(cfg, form, c))))
+                                  subckt=sub, vdd_nom_v=cfg.vdd_int_v, vdd_v=vdds, t_lo_c=t_lo,
+                                  t_hi_c=t_hi, t_step_c=t_step), len(scales(cfg))))
     recs = run_jobs(jobs, BLOCK)
 
     res = Results(BLOCK, cfg.name, form)
@@ -47,13 +49,14 @@ def characterize(cfg: Config, form: str, build: Path, dut: HotFlag | None = None
             res.points.append({
                 "corner": c, "vdd_scale": round(r["vdd_v"] / cfg.vdd_int_v, 4),
                 "t_up_c": r["tup"], "t_dn_c": r["tdn"], "hys_k": r["tup"] - r["tdn"],
-                "vbe_trip_v": r["vbe_up"], "vtap_v": r["vtap"], "vbe27_v": r["vbe27"],
+                "vbe_trip_v": r["vbe_up"], "vref_trip_v": r["vref_up"],
+                "vref27_v": r["vref27"], "vbe27_v": r["vbe27"],
                 "idd27_ua": -r["idd27"] * 1e6})
     nom = [p for p in res.points if p["vdd_scale"] == 1.0]
     tt = next(p for p in nom if p["corner"] == "tt")
     cond = lambda p: {"corner": p["corner"], "vdd_scale": p["vdd_scale"]}  # noqa: E731
     res.figures.append(Figure("trip temperature, rising (tt, nominal VDD)", round(tt["t_up_c"], 2),
-                              "C", cond(tt), note="sweep step %g K" % T_STEP_C))
+                              "C", cond(tt), note="sweep step %g K" % t_step))
     hi = max(nom, key=lambda p: p["t_up_c"])
     lo = min(nom, key=lambda p: p["t_up_c"])
     res.figures.append(Figure("trip temperature spread over corners (nominal VDD)",
@@ -66,9 +69,18 @@ def characterize(cfg: Config, form: str, build: Path, dut: HotFlag | None = None
     res.figures.append(Figure("trip temperature shift over VDD +-tol (tt)",
                               round(ends[0]["t_up_c"] - ends[-1]["t_up_c"], 2), "K",
                               {"corner": "tt", "vdd_scales": [p["vdd_scale"] for p in ends]},
-                              note="the tap is a fraction of VDD; VBE is not"))
+                              note="low VDD trips hotter: mirror channel-length modulation"))
+    far = max(res.points, key=lambda p: abs(p["t_up_c"] - tt["t_up_c"]))
+    res.figures.append(Figure("largest trip move from typical over corners x VDD +-tol",
+                              round(far["t_up_c"] - tt["t_up_c"], 2), "K", cond(far),
+                              note=f"typical {tt['t_up_c']:.2f} C; window +-6 K"))
+    idd = max(res.points, key=lambda p: p["idd27_ua"])
+    res.figures.append(Figure("supply current at 27 C, largest", round(idd["idd27_ua"], 3), "uA",
+                              cond(idd), note="comparator with its reference, PNP and vref"))
     h = hand.trip(dut)
-    res.hand = {"trip temperature C (tt, nominal VDD)": {"hand": round(h.t_trip_c, 2),
+    res.hand = {"reference voltage vref V at 27 C (tt, nominal VDD)": {
+                    "hand": round(h.vref27_v, 4), "sim": round(tt["vref27_v"], 4)},
+                "trip temperature C (tt, nominal VDD)": {"hand": round(h.t_trip_c, 2),
                                                          "sim": round(tt["t_up_c"], 2)},
                 "flag hysteresis K (tt)": {"hand": round(h.hys_k, 2), "sim": round(tt["hys_k"], 2)},
                 "VBE slope mV/K": {"hand": round(h.slope_mv_k, 3),
@@ -97,7 +109,7 @@ def plots(res: dict, folder: Path) -> list[Path]:
             b.plot([p["vdd_scale"] for p in ps], [p["t_up_c"] for p in ps], "o-", label=k)
     b.set_xlabel("VDD / nominal")
     b.set_ylabel("rising trip temperature (C)")
-    b.set_title("Trip temperature vs VDD (tap is a VDD fraction)")
+    b.set_title("Trip temperature vs VDD (vref = I*R)")
     b.legend(fontsize=8)
     fig.tight_layout()
     path = folder / "hotflag_trip.png"

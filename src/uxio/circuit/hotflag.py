@@ -1,16 +1,29 @@
-"""Hot flag: a pnp_05v5 VBE against the reference ladder's hot tap, by the CT comparator.
+"""Hot flag: a pnp_05v5 VBE against a PTAT reference voltage I*R, by the CT comparator.
 
 `pnp_count` PNPs in parallel (collector and base at vss: a diode to ground) take `bias_units`
-copies of the comparator reference's unit pfet current. VBE falls about 2 mV/K; `flag` rises
-when VBE drops below vtap_hot and falls back once the chip has cooled by the comparator's
-hysteresis over the VBE slope (about 12 K for 24 mV at 100 C).
+copies of the comparator reference's unit pfet current; VBE falls about 2 mV/K. `ref_units`
+further copies drive `r_units` res_xhigh_po segments in series, each a copy of the beta
+multiplier's own resistor: vref = ref_units * r_units * I * R. In weak inversion I = n UT ln(k)/R,
+so vref = ref_units * r_units * n UT ln(k): PTAT (about +1.3 mV/K at 0.5 V), and the resistor's
+sheet spread and temperature coefficient cancel because the same resistor sets the current.
+`flag` rises when VBE falls below vref (plus half the comparator's hysteresis) and falls back
+once the chip has cooled by the hysteresis over the combined slope d(vref - VBE)/dT, about
+3.3 mV/K, i.e. about 7 K.
 
-Trip temperature, chosen window 100-110 C at nominal VDD (about 102 C measured): above the
-85 C industrial ambient plus the few kelvin a 100 MHz pad driver heats its own corner, and
-20 K below the 125 C junction limit the buffer is specified to, so the flag warns before the
-limit and does not chatter in normal hot operation. The tap is a fraction of VDD and VBE is
-not, so the trip moves with VDD (about 2.4 K per 1% of VDD): the datasheet reports that as
-well as the corner spread.
+Why not the RefLadder tap (issue 4 asked for one): that ladder hangs from VDD, so its tap is a
+fraction of VDD while VBE is not; the trip moved 48 K over VDD +-10% (126 C at 0.9 VDD, 78 C at
+1.1 VDD). vref here is the reference current through resistors, not a VDD fraction: the only
+VDD dependence left is the pfet mirrors' channel-length modulation (vref moves about +-2.6%
+over VDD +-10%, the trip about +-3 K). The string is the "ladder" now, fed by the reference
+current instead of VDD, and vref is its top: taps lower down would only be coarser steps of
+the same voltage. Dropping the VDD ladder also removes its 5 uA from the hot flag's supply.
+The comparator's offset (about 3.4 mV sigma) is about 1 K sigma of trip over 3.3 mV/K.
+
+Trip temperature, chosen window 100-110 C at nominal VDD at every process corner (about 105 C
+aimed): above the 85 C industrial ambient plus the few kelvin a 100 MHz pad driver heats its own
+corner, and 15-25 K below the 125 C junction limit the buffer is specified to, so the flag
+warns before the limit and does not chatter in normal hot operation. Over corners x VDD +-10%
+the trip stays within +-6 K of the typical one (a flag for "too hot", not a thermometer).
 """
 from __future__ import annotations
 
@@ -19,36 +32,46 @@ from typing import ClassVar
 
 from uxio.circuit.block import Block, Instance, wire
 from uxio.circuit.ctcomp import CtComparator, copies
-from uxio.circuit.ladder import TAPS, RefLadder
-from uxio.kit.devices import Pnp05v5, require
+from uxio.kit.devices import Pnp05v5, ResXhighPo, require
 
 
 @dataclass(frozen=True)
 class HotFlag(Block):
     comp: CtComparator = field(default_factory=CtComparator)
-    ladder: RefLadder = field(default_factory=RefLadder)
     pnp: Pnp05v5 = field(default_factory=Pnp05v5)
     bias_units: int = 1
-    pnp_count: int = 2  # parallel emitters: lower current density, lower VBE, earlier trip
+    pnp_count: int = 3  # parallel emitters: lower current density, lower VBE, earlier trip
+    ref_units: int = 1  # reference-current copies into the resistor string
+    r_units: int = 8  # series copies of the beta multiplier's resistor
 
     ports: ClassVar[tuple[str, ...]] = ("flag", "vdd", "vss")
 
     def __post_init__(self) -> None:
-        for f in ("bias_units", "pnp_count"):
+        for f in ("bias_units", "pnp_count", "ref_units"):
             v = getattr(self, f)
             require(isinstance(v, int) and 1 <= v <= 8, self, f, v, "must be an integer in 1..8")
+        require(isinstance(self.r_units, int) and 1 <= self.r_units <= 32, self, "r_units",
+                self.r_units, "must be an integer in 1..32")
         self.instances()
 
     @property
     def cell_name(self) -> str:
         return "hotflag"
 
+    @property
+    def r_unit(self) -> ResXhighPo:
+        """The beta multiplier's resistor, copied so the string matches it."""
+        b = self.comp.bias
+        return ResXhighPo(b.r_w_um, b.r_l_um)
+
     def instances(self) -> list[Instance]:
-        # The ladder's other taps serve the PVT detector; here they are internal nets.
+        nodes = ["vref"] + [f"r{k}" for k in range(1, self.r_units)] + ["vss"]
         return [
-            wire(self.ladder, "XLAD", "vdd", "vss", *TAPS),
-            wire(self.comp, "XCMP", inp="vtap_hot", inn="vbe", out="flag", pb="pb",
+            wire(self.comp, "XCMP", inp="vref", inn="vbe", out="flag", pb="pb",
                  vdd="vdd", vss="vss"),
             *copies(self.comp.bias.unit_p, "MPE", self.bias_units, "vbe", "pb", "vdd", "vdd"),
             *[wire(self.pnp, f"Q1_{k}", "vss", "vss", "vbe") for k in range(self.pnp_count)],
+            *copies(self.comp.bias.unit_p, "MPR", self.ref_units, "vref", "pb", "vdd", "vdd"),
+            *[wire(self.r_unit, f"RR{k}", a, b, "vss")
+              for k, (a, b) in enumerate(zip(nodes, nodes[1:]))],
         ]
