@@ -122,3 +122,11 @@ def test_char_predriver_short_writes_real_results(monkeypatch):
     # Physics, not constants: the slow, low-supply corner is slower than the fast one.
     assert by[("ss", -40.0)]["tpd_r_ps"] > by[("tt", 27.0)]["tpd_r_ps"] > by[("ff", -40.0)]["tpd_r_ps"]
     assert all(0 < p["tpd_r_ps"] < 5000 for p in pts)
+
+
+def test_area_is_judged_on_the_sum_of_blocks():
+    one = [_res("area", 0.04, "mm2") | {"block": "a"}]
+    two = one + [_res("area", 0.03, "mm2") | {"block": "b"}]
+    assert not failed(check(one))
+    v = [x for x in check(two) if x.id == "area"]
+    assert len(v) == 1 and v[0].status == "FAIL" and "0.07" in v[0].detail

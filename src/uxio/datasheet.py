@@ -77,7 +77,8 @@ def _signoff(so: dict) -> list[str]:
            f"| Netgen LVS with device sizes | {lvs} |",
            f"| Area (bounding box) | {w:g} x {h:g} um = {so['area_mm2']:.5f} mm2 |",
            f"| RC extraction | {so['pex']['resistors']} R, {so['pex']['capacitors']} C, "
-           f"{so['pex']['total_c_f'] * 1e15:.0f} fF |",
+           f"{so['pex']['total_c_f'] * 1e15:.0f} fF"
+           f"{' (benches: supply nets R shorted)' if so['pex'].get('supplies_ideal') else ''} |",
            f"| Verdict | {'CLEAN' if so['clean'] else 'FAILED'} |", ""]
     out += [f"- {p}" for p in so["problems"]]
     return out + ([""] if so["problems"] else [])

@@ -4,6 +4,8 @@ Magic RC extraction, then the block's own benches re-run on the extracted netlis
 results.json of the block gets the schematic rows and the extracted rows side by side, the
 `area` row from the layout's bounding box and a `signoff` section; signoff.json holds the
 sign-off verdict alone. Everything is written under build/<config>/<block>/.
+The short form (CI) runs the extracted benches with the supply nets' resistance shorted
+(ideal_supplies); the full form runs on Magic's whole RC netlist.
 """
 from __future__ import annotations
 
@@ -27,6 +29,36 @@ from uxio.views.lef import write_lef
 from uxio.views.spice import netlist
 
 UM2_PER_MM2 = 1e6
+SUPPLIES = ("vdd", "vss")
+
+
+def ideal_supplies(text: str, supplies: tuple[str, ...] = SUPPLIES) -> str:
+    """Magic's RC netlist with the resistor networks of the supply nets (rails, well and
+    substrate ties: nearly all of its resistors) shorted, each into its port node. Every
+    capacitance and every signal net's resistance stays. The short form runs on this: the
+    full RC network of a supply made a bench several times slower, and a block drawing a few
+    uA drops nothing on it."""
+    def base(node: str) -> str:
+        return node.split(".", 1)[0]
+
+    def ideal(node: str) -> str:
+        return base(node) if base(node) in supplies else node
+
+    out = []
+    for line in text.splitlines():
+        f = line.split()
+        head = line[:1].upper()
+        if head == "R" and base(f[1]) == base(f[2]) and base(f[1]) in supplies:
+            continue
+        if head in ("R", "C"):
+            a, b = ideal(f[1]), ideal(f[2])
+            if a == b:
+                continue  # a capacitor between two pieces of one supply
+            line = " ".join([f[0], a, b, *f[3:]])
+        elif head == "X":
+            line = " ".join([f[0], *map(ideal, f[1:5]), *f[5:]])
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 @dataclass(frozen=True)
@@ -41,6 +73,7 @@ class Signoff:
     klayout: DrcResult
     lvs: LvsResult
     pex: PexResult
+    extracted_netlist: str  # what the extracted benches ran on
     extracted_failures: tuple[str, ...]  # spec rows of the extracted run that fail
     extracted_error: str = ""  # the extracted benches did not run through
 
@@ -74,6 +107,7 @@ class Signoff:
                 "area_mm2": self.area_mm2,
                 "drc": {"magic": self.magic.to_json(), "klayout": self.klayout.to_json()},
                 "lvs": self.lvs.to_json(), "pex": self.pex.to_json(),
+                "extracted_netlist": self.extracted_netlist,
                 "extracted_failures": list(self.extracted_failures),
                 "extracted_error": self.extracted_error}
 
@@ -122,25 +156,32 @@ def run(name: str, cfg: Config, form: str, build: Path, log=print) -> tuple[Sign
     if kept is None:
         log(f"{name}: {form} characterization on the schematic")
         schem = mod.characterize(cfg, form, build).as_json()
+        log(f"{name}: schematic benches done ({time.time() - t0:.0f} s)")
     else:
         log(f"{name}: schematic rows kept from {out / 'results.json'} (same netlist and form)")
         schem = kept
 
-    log(f"{name}: {form} characterization on the extracted netlist")
+    ext_net = Path(rc.netlist)
+    if form == "short":
+        ext_net = ext_net.with_name(f"{cell}_rc_ideal_supplies.spice")
+        ext_net.write_text(ideal_supplies(Path(rc.netlist).read_text()))
+    log(f"{name}: {form} characterization on the extracted netlist {ext_net.name}")
     error = ""
     ext: Results | None = None
     try:
-        with use_extracted({blk: Path(rc.netlist)}):
+        with use_extracted({blk: ext_net}):
             ext = _as_extracted(mod.characterize(cfg, form, work / "extracted"))
     except SimulationError as exc:
         error = str(exc)
+    log(f"{name}: extracted benches {'done' if ext else 'FAILED'} ({time.time() - t0:.0f} s)")
     area = RowResult("area", round(lay.area_um2 / UM2_PER_MM2, 6), "mm2",
                      {"layout": f"{lay.size_um[0]:g} x {lay.size_um[1]:g} um bounding box"},
                      "extracted")
     ext_rows = (ext.rows if ext else []) + [area]
     fails = tuple(f"{r.id} = {r.value:g} {r.unit} ({row(r.id).limit_text()})"
                   for r in ext_rows if not r.pass_)
-    so = Signoff(name, cfg.name, form, str(gds), str(lef), lay.size_um, m, k, lv, rc, fails, error)
+    so = Signoff(name, cfg.name, form, str(gds), str(lef), lay.size_um, m, k, lv, rc,
+                 str(ext_net), fails, error)
 
     merged = {**schem,
               "rows": schem["rows"] + [r.as_json() for r in ext_rows],
@@ -162,5 +203,6 @@ def _summary(so: Signoff) -> dict:
             "lvs_black_boxes": list(so.lvs.black_boxes), "lvs_pin_mismatch": so.lvs.pin_mismatch,
             "size_um": list(so.size_um), "area_mm2": so.area_mm2,
             "pex": {"resistors": so.pex.resistors, "capacitors": so.pex.capacitors,
-                    "total_c_f": so.pex.total_c_f},
+                    "total_c_f": so.pex.total_c_f,
+                    "supplies_ideal": so.extracted_netlist != so.pex.netlist},
             "clean": so.clean, "problems": so.problems()}

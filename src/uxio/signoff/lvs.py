@@ -60,14 +60,6 @@ def read_report(text: str) -> tuple[bool, bool, tuple[str, ...], bool]:
     return match, prop, boxes, pins
 
 
-def lvs_schematic(schematic: Path, out: Path) -> Path:
-    """The schematic as netgen must read it: the kit's `mult=N` instance parameter becomes
-    netgen's multiplier `m=N` (the setup file deletes `mult`, so N parallel devices would
-    otherwise compare as one)."""
-    out.write_text(re.sub(r"(?<=\s)mult=", "m=", schematic.read_text()))
-    return out
-
-
 def lvs(gds: Path, cell: str, schematic: Path, workdir: Path, sch_cell: str | None = None) -> LvsResult:
     """Extract cell from gds and compare it with subckt sch_cell (default: cell) of schematic."""
     workdir = workdir.resolve()
@@ -75,8 +67,8 @@ def lvs(gds: Path, cell: str, schematic: Path, workdir: Path, sch_cell: str | No
     setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
     report = workdir / f"{cell}_lvs.txt"
     report.unlink(missing_ok=True)
-    sch = lvs_schematic(schematic, workdir / f"{cell}_sch_lvs.spice")
-    run(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{sch} {sch_cell or cell}",
+    # The emitter writes multiplicity as `m=`, which netgen's setup keeps (it deletes `mult`).
+    run(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{schematic.resolve()} {sch_cell or cell}",
          str(setup), str(report)], workdir, f"{cell}_netgen")
     if not report.is_file():
         raise SignoffError(f"netgen wrote no report {report}")

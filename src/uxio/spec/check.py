@@ -18,8 +18,12 @@ def check(results: list[dict]) -> list[Verdict]:
     A row measured by several blocks or on several netlists passes only if every one passes."""
     verdicts: list[Verdict] = []
     seen: set[str] = set()
+    areas: list[tuple[str, float]] = []
     for res in results:
         for r in res["rows"]:
+            if r["id"] == "area":  # a budget for the whole design: judged on the sum below
+                areas.append((res["block"], r["value"]))
+                continue
             spec = row(r["id"])
             ok = spec.passes(r["value"])  # re-judged here: a stored pass flag is not trusted
             seen.add(r["id"])
@@ -28,6 +32,13 @@ def check(results: list[dict]) -> list[Verdict]:
                 r["id"], "PASS" if ok else "FAIL",
                 f"{res['block']} [{r['netlist']}]: {r['value']:.4g} {spec.unit} vs "
                 f"{spec.limit_text()} (worst at {where or 'n/a'})"))
+    if areas:
+        spec, total = row("area"), sum(a for _, a in areas)
+        seen.add("area")
+        parts = " + ".join(f"{b} {a:.4g}" for b, a in areas)
+        verdicts.append(Verdict("area", "PASS" if spec.passes(total) else "FAIL",
+                                f"sum of laid-out blocks {total:.4g} {spec.unit} ({parts}) vs "
+                                f"{spec.limit_text()}"))
     for spec in ROWS:
         if spec.id not in seen:
             verdicts.append(Verdict(spec.id, "NOT MEASURED", f"limit {spec.limit_text()}"))
