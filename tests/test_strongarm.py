@@ -37,8 +37,9 @@ def test_every_point_decides_and_flip_flop_captures(short):
 
 def test_hand_offset_beside_monte_carlo(short):
     sigma = next(f.value for f in short.figures if f.name == "offset sigma tt_mm")
-    h = short.hand["offset_sigma_mv"]
-    assert 1 / HAND_OFFSET_FACTOR < h / sigma < HAND_OFFSET_FACTOR
+    h = short.hand["offset sigma tt_mm (mV)"]
+    assert h["sim"] == sigma
+    assert 1 / HAND_OFFSET_FACTOR < h["hand"] / sigma < HAND_OFFSET_FACTOR
 
 
 def test_hand_delay_beside_simulation(short):
@@ -47,7 +48,8 @@ def test_hand_delay_beside_simulation(short):
             continue
         label = f"{p['corner']}/{p['vdd_scale']:.2f}VDD/{p['temp_c']:g}C"
         sim = max(p["td_r_ns"], p["td_f_ns"])
-        assert 1 / HAND_DELAY_FACTOR < short.hand["delay_ns"][label] / sim < HAND_DELAY_FACTOR
+        h = short.hand[f"delay 10 mV {label} (ns)"]["hand"]
+        assert 1 / HAND_DELAY_FACTOR < h / sim < HAND_DELAY_FACTOR
 
 
 def test_fault_is_derived_from_the_dataclass():

@@ -10,13 +10,14 @@ from __future__ import annotations
 import dataclasses
 import math
 import statistics
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from uxio.char._common import write_netlist
 from uxio.circuit.strongarm import StrongArm
 from uxio.configs import Config
 from uxio.hand import strongarm as hand
-from uxio.sim.ngspice import Job, SimulationError, model_lib_line, render, run_jobs
+from uxio.sim.ngspice import Job, SimulationError, model_lib_line, render, run_jobs, workers
 from uxio.sim.pvt import mc_runs, pvt_points
 from uxio.spec.results import Figure, Results, RowResult
 
@@ -83,20 +84,32 @@ def characterize(cfg: Config, form: str, build: Path, dut: StrongArm | None = No
     res.rows.append(RowResult("dyncomp_delay", round(td, 4), "ns",
                               {**cond, "overdrive_mv": OD_SPEC_V * 1e3,
                                "decided": w["decided"]}))
+    for od in ods[1:]:  # the full form's 1 mV: the log dependence of the decision time
+        at = [q for q in res.points if abs(q["overdrive_mv"] - od * 1e3) < 1e-6]
+        w1 = max(at, key=lambda q: max(q["td_r_ns"], q["td_f_ns"]))
+        res.figures.append(Figure(f"decision delay at {od * 1e3:g} mV, worst",
+                                  round(max(w1["td_r_ns"], w1["td_f_ns"]), 4), "ns",
+                                  {k: w1[k] for k in ("corner", "vdd_scale", "temp_c")}))
     if not all(q["ff_ok"] for q in res.points):
         bad = [q for q in res.points if not q["ff_ok"]]
         res.figures.append(Figure("flip-flop failed to capture", len(bad), "points", bad[0]))
 
     offset_into(res, mc, recs[len(pts):])
 
-    # Hand estimates beside the simulation (same dataclass, kit values).
-    res.hand = {
-        "offset_sigma_mv": round(hand.offset_sigma_mv(dut), 4),
-        "offset_terms_mv": {k: round(v, 4) for k, v in hand.offset_terms_mv(dut).items()},
-        "delay_ns": {p.label: round(hand.delay_ns(dut, OD_SPEC_V, cfg.vdd_int_v * p.vdd_scale,
-                                                  p.corner, p.temp_c), 4) for p in pts},
-        "delay_1mv_ns_tt": round(hand.delay_ns(dut, 0.001, cfg.vdd_int_v), 4),
-    }
+    # Hand estimates beside the simulation (same dataclass, kit values); one kit OP run per
+    # PVT point, spread over the cores.
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        hd = list(pool.map(lambda p: hand.delay_ns(dut, OD_SPEC_V, cfg.vdd_int_v * p.vdd_scale,
+                                                    p.corner, p.temp_c), pts))
+    sim_sigma = next(f.value for f in res.figures if f.name == "offset sigma tt_mm")
+    res.hand = {"offset sigma tt_mm (mV)": {"hand": round(hand.offset_sigma_mv(dut), 4),
+                                            "sim": sim_sigma}}
+    for p, d in zip(pts, hd):
+        q = next(q for q in res.points if q.get("overdrive_mv") == OD_SPEC_V * 1e3
+                 and (q["corner"], q["vdd_scale"], q["temp_c"]) == (p.corner, p.vdd_scale,
+                                                                    p.temp_c))
+        res.hand[f"delay 10 mV {p.label} (ns)"] = {
+            "hand": round(d, 4), "sim": round(max(q["td_r_ns"], q["td_f_ns"]), 4)}
     return res
 
 
@@ -140,3 +153,38 @@ def offset_only(cfg: Config, form: str, build: Path, dut: StrongArm,
     res = Results(BLOCK, cfg.name, form)
     offset_into(res, mc, recs)
     return res
+
+
+def plots(res: dict, folder: Path) -> list[Path]:
+    """Offset histogram per Monte Carlo corner and decision delay over PVT."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    pts = [p for p in res["points"] if "corner" in p]
+    off = next(p for p in res["points"] if "offset_mv" in p)
+    fig, (a, b) = plt.subplots(1, 2, figsize=(11, 4.5))
+    for corner, v in off["offset_mv"].items():
+        st = off["offset_stats"][corner]
+        a.hist(v, bins=20, alpha=0.5,
+               label=f"{corner}: mean {st['mean_mv']:.2f}, sigma {st['sigma_mv']:.2f} mV, "
+                     f"seeds {st['seeds']}")
+    a.set_xlabel("input offset (mV)")
+    a.set_title("Offset, fixed-seed Monte Carlo")
+    a.legend(fontsize=6)
+    for od in sorted({p["overdrive_mv"] for p in pts}, reverse=True):
+        at = [p for p in pts if p["overdrive_mv"] == od]
+        b.plot(range(len(at)), [max(p["td_r_ns"], p["td_f_ns"]) for p in at], "o-",
+               label=f"{od:g} mV")
+    at = [p for p in pts if p["overdrive_mv"] == OD_SPEC_V * 1e3]
+    b.set_xticks(range(len(at)), [f"{p['corner']} {p['vdd_scale']:.1f}V {p['temp_c']:g}C"
+                                  for p in at], fontsize=6, rotation=90)
+    b.axhline(1.0, color="r", lw=0.8)
+    b.set_ylabel("clock to SR-latch output (ns)")
+    b.set_title("Decision delay over PVT")
+    b.legend()
+    fig.tight_layout()
+    path = folder / "strongarm_offset_delay.png"
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+    return [path]

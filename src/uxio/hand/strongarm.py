@@ -6,7 +6,7 @@ A = (gm/Id)_in * (Vth_n + |Vth_p|): the latch nmos are cascodes (their mismatch 
 until xn/xp have fallen by Vth_n, and the loop only closes once the outputs have fallen a further
 |Vth_p| and the pmos conduct; both latch pairs act from then on.
 
-    sigma_os = sqrt(2) * sqrt(s_in^2 + (s_n / A_n)^2 + (s_p / A_p)^2)
+    sigma_os = sqrt(2) * sqrt(s_in^2 + (s_n^2 + s_p^2) / A^2)
 
 Delay at overdrive Vod (clock 50% to SR-latch output 50%):
     t1 = C_x |Vthn| / (I_T/2)          nodes xn/xp fall until the latch nmos conduct
@@ -14,6 +14,9 @@ Delay at overdrive Vod (clock 50% to SR-latch output 50%):
     dV0 = |Vthp| (gm/Id)_in Vod        differential output when regeneration starts
     t3 = tau ln((VDD/2) / dV0),  tau = C_o / (gm_n + gm_p)   regeneration of the latch
     t4 = 3 gate delays (two buffer inverters and a NAND), each C_gate VDD/2 / I_on
+Kickback on an input node of capacitance C_src: the input device's drain swings a full VDD
+at each clock edge; with its gate-drain charge taken as half its cgg at Vgs = 0 (overlap and
+fringe), the node steps by 0.5 cgg0 VDD / (C_src + cgg0).
 Sigma values come from the kit's mismatch text (kit/models.py, TEXT); Vth, gm, Id, cgg from an
 ngspice operating point (OP).
 """
@@ -90,3 +93,10 @@ def delay_ns(sa: StrongArm, overdrive_v: float, vdd_v: float = 1.8, corner: str 
              temp_c: float = 27.0) -> float:
     """Clock 50% to SR-latch output 50% at the given overdrive (ns)."""
     return sum(delay_parts_ns(sa, overdrive_v, vdd_v, corner, temp_c).values())
+
+
+def kickback_mv(sa: StrongArm, c_source_f: float, vdd_v: float = 1.8, corner: str = "tt",
+                temp_c: float = 27.0) -> float:
+    """Step (mV) on an input node of capacitance c_source_f at a clock edge."""
+    cgg0 = op_points(((sa.input_device("p"), 0.0, vdd_v / 2),), corner, temp_c)[0].cgg_f
+    return 1e3 * 0.5 * cgg0 * vdd_v / (c_source_f + cgg0)

@@ -30,7 +30,7 @@ MOS_FLAVOURS: dict[str, tuple[str, float, float]] = {
     "pfet_01v8_hvt": ("p", 0.15, 0.42),
 }
 MOS_W_MAX_UM = 100.0  # per finger
-MOS_L_MAX_UM = 100.0
+MOS_L_MAX_UM = 20.0  # the kit models bin to L = 20 um; longer devices fail in ngspice
 
 
 class Device:

@@ -74,7 +74,9 @@ def vth_mismatch_sigma_v(dev: Mosfet) -> float:
     text = _subckt_text(dev.model)
     zero = {n: 0.0 for n in re.findall(r"sw_vth0_\w+", text)}
     names: dict[str, float] = {**zero, "mismatch_factor": 1.0, "MC_MM_SWITCH": 1.0,
-                               "l": dev.l_um, "w": dev.w_um, "mult": float(dev.mult),
+                               # the netlist gives multiplicity as ngspice's m=, so the kit's
+                               # own mult (in the sqrt) stays 1: one draw for all m copies
+                               "l": dev.l_um, "w": dev.w_um, "mult": 1.0,
                                "nf": float(dev.nf)}
     for n in re.findall(r"sw_mm_\w+", text):
         names[n] = global_value(n)
@@ -171,8 +173,7 @@ def op_point(dev: Mosfet, vgs_v: float, vds_v: float, corner: str = "tt",
 
 
 def mim_f(w_um: float, l_um: float, cap_corner: str = "nom") -> float:
-    """cap_mim_m3_1 capacitance by the kit's formula (TEXT): ca (w + dw)(l + dw). The kit's
-    subckt takes `mult` only into its mismatch term, not into the capacitance."""
+    """One cap_mim_m3_1's capacitance by the kit's formula (TEXT): ca (w + dw)(l + dw)."""
     text = (_continuous() / f"parameters_cap_{cap_corner}.spice").read_text()
     ca = re.search(r"sw_cap_mim_ca\s*=\s*\{([^}]*)\}", text)
     dw = re.search(r"sw_cap_mim_dw\s*=\s*\{([^}]*)\}", text)
