@@ -67,7 +67,8 @@ def run_all(cfg, build, form: str = "short", views_dir=None,
 
 
 # A fitted parameter of the committed Verilog-A view may differ from a fresh fit by simulator
-# noise, not by a resize: 5% relative, or 0.5 mV on offsets (the trip tolerance of the proof).
+# noise, not by a resize: 5% relative, or 0.5 mV on voltages (the trip tolerance of the proof;
+# the emitters name every voltage parameter v*).
 VA_REL_TOL, VA_ABS_TOL_V = 0.05, 0.5e-3
 
 
@@ -98,6 +99,7 @@ def committed_views(views_dir, fresh: dict[str, str]) -> Agreement:
             a, b = float(new_p[key]), float(old_p[key])
             err = abs(a - b) / max(abs(a), 1e-30)
             res.max_error[f"{name}:{key}"] = err
-            if abs(a - b) > VA_ABS_TOL_V and err > VA_REL_TOL:
+            near = key.startswith("v") and abs(a - b) <= VA_ABS_TOL_V
+            if err > VA_REL_TOL and not near:
                 res.failures.append(f"{name}: {key} committed {b:.4g}, fresh fit {a:.4g}")
     return res
