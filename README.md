@@ -37,6 +37,11 @@ against the specification. `make datasheet-full` runs the full forms (5 corners 
     uxio views [--config C] [--check]    write (or check) the committed views
     uxio char BLOCK|all [--short|--full] [--config C] [--publish]
     uxio check [--config C] [--strict]   results against the table (NOT MEASURED is never a pass)
+    uxio agree [--short|--full] [--write-views]
+                                         Verilog-A / Verilog views against the transistor netlists,
+                                         and the committed views against a fresh fit
+    uxio signoff BLOCK [--short|--full]  layout -> Magic and KLayout DRC, netgen LVS, Magic RC
+                                         extraction, then the block's benches on the extracted netlist
     uxio doctor                          are the tools and the kit there?
 
 Set `UXIO_JOBS=N` to bound the number of parallel ngspice processes (default: one per core).
@@ -51,6 +56,11 @@ Configurations: `default`, `mcu-gpio` (3.6/1.8 V, 20 pF), `light-load` (5 pF) â€
     src/uxio/sim/       the ngspice engine and PVT/MC sweeps
     src/uxio/char/      one characterizer per block: its benches and measurements
     src/uxio/spec/      the specification table, results.json, the checker
+    src/uxio/hand/      hand analysis as code (every spec row; docs/hand_analysis.md is generated)
+    src/uxio/layout/    own gdstk device primitives, placement, routing (rules in kit/rules.py)
+    src/uxio/signoff/   DRC, LVS and PEX runners and the sign-off flow
+    src/uxio/agree/     agreement proofs of the behavioural views
+    src/uxio/faults/    planted faults, each derived from the same dataclasses
     benches/            ngspice decks (templates with {{placeholders}})
     views/<config>/     committed small views of our own cells, generated (never hand-edited)
     datasheets/         published full-form datasheets
@@ -58,5 +68,14 @@ Configurations: `default`, `mcu-gpio` (3.6/1.8 V, 20 pF), `light-load` (5 pF) â€
 
 Results (`results.json`) hold per spec row: `id`, `value`, `unit`, `worst` (corner/temp/supply/seed),
 `netlist` (`schematic` or `extracted`), `pass`.
+
+## Decisions worth knowing
+
+- "100 MHz" is a bit rate: 10 ns unit interval (see `docs/hand_analysis.md`, data_rate).
+- Multiplicity is emitted as ngspice's `m=`: the kit subcircuits' own `mult` was measured to do
+  nothing in the combined model library.
+- The spec table is frozen after the milestone-1 hand analysis; no row was revised.
+  `tests/cases/frozen_limits.json` guards it.
+- The `area` row is judged on the sum of all laid-out blocks.
 
 Generated outputs (GDS, waveforms, extraction, compiled models) go to `build/`, which is ignored.
