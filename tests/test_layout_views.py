@@ -71,16 +71,39 @@ def test_views_agree(name: str) -> None:
     assert (w, h) == pytest.approx((x1 - x0, y1 - y0), abs=1e-6)
 
 
-def test_matched_input_pair_is_common_centroid() -> None:
-    """The StrongARM input pair is drawn A B B A in one row: the x centroids of the two
-    devices coincide and each is split into halves that sum to the schematic's device."""
+def test_strongarm_core_is_mirror_symmetric() -> None:
+    """Each device of the outn half of the StrongARM core has its twin at the mirrored box
+    about one vertical axis, the input pair adjacent across it; the core tracks of matched nets
+    have equal lengths and mirrored neighbours (read back from the written GDS)."""
     sa = StrongArm()
-    boxes = dict(layout(sa).devices)
-    centre = {k: (boxes[k][0] + boxes[k][2]) / 2 for k in ("M1a", "M1b", "M2a", "M2b")}
-    assert centre["M1a"] < centre["M2a"] < centre["M2b"] < centre["M1b"]
-    assert centre["M1a"] + centre["M1b"] == pytest.approx(centre["M2a"] + centre["M2b"], abs=0.01)
-    assert {boxes[k][1] for k in centre} == {boxes["M1a"][1]}  # one row
-    assert "M1" not in boxes and "M2" not in boxes
+    lay = layout(sa)
+    boxes = dict(lay.devices)
+    twins = [("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("MR1", "MR2"), ("MR3", "MR4"),
+             ("MTa", "MTb"), ("IB1/MN", "IB2/MN"), ("IB1/MP", "IB2/MP"), ("IB3/MN", "IB4/MN"),
+             ("XS1/MPA", "XS2/MPA"), ("XS1/MNB", "XS2/MNB")]
+    axis2 = boxes["M1"][0] + boxes["M2"][2]  # twice the axis x
+    for a, b in twins:
+        ba, bb = boxes[a], boxes[b]
+        assert ba[0] + bb[2] == pytest.approx(axis2, abs=0.006), (a, b)
+        assert ba[2] + bb[0] == pytest.approx(axis2, abs=0.006), (a, b)
+        assert (ba[1], ba[3]) == (bb[1], bb[3]), (a, b)
+    assert boxes["M1"][2] < boxes["M2"][0]  # M1 | M2, nothing between them
+    assert not any(boxes["M1"][2] < (b[0] + b[2]) / 2 < boxes["M2"][0] for b in boxes.values())
+    top = next(c for c in gdstk.read_gds(str(lay.write(BUILD / "sym.gds"))).cells
+               if c.name == sa.cell_name)
+    # Port tracks: the longest met1 wire under each pin label (outn's pin at the left edge,
+    # outp's at the right); a matched pair's two tracks are mirror images.
+    m1 = [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == LAYERS["met1"]]
+    at = {lab.text: lab.origin for lab in top.labels}
+    span = {n: max(((b[0][0], b[1][0]) for b in m1 if b[0][0] <= x <= b[1][0]
+                    and b[0][1] < y < b[1][1]), key=lambda s: s[1] - s[0]) for n, (x, y) in at.items()}
+    y_of = {n: y for n, (_, y) in at.items()}
+    mid = (boxes["M1"][2] + boxes["M2"][0]) / 2  # the gap between M1 and M2: on the axis
+    for a, b in (("outn", "outp"), ("inp", "inn")):
+        assert span[a][0] == 0.0 and span[a][0] + span[b][1] == pytest.approx(2 * mid, abs=0.01)
+        assert span[a][1] + span[b][0] == pytest.approx(2 * mid, abs=0.01)
+    assert y_of["inn"] - y_of["inp"] == pytest.approx(y_of["outp"] - y_of["inn"])
+    assert y_of["inp"] - y_of["outn"] == pytest.approx(y_of["inn"] - y_of["inp"])
 
 
 @pytest.mark.parametrize("name", ["predriver", "strongarm", "ctcomp"])

@@ -59,7 +59,7 @@ def missized(sa: StrongArm) -> LayoutFault:
                        f"instead of {sa.input_device('n').w_um:g} um", layout(faulty))
 
 
-def short(sa: StrongArm, a: str = "inn", b: str = "inp") -> LayoutFault:
+def short(sa: StrongArm, a: str = "outn", b: str = "inp") -> LayoutFault:
     lay = _copy(layout(sa))
     lo, hi = _neighbours(lay, a, b)
     rect(lay.cell, lo.layer, (lo.box[0], lo.box[3], lo.box[2], hi.box[1]))
@@ -96,7 +96,7 @@ def open_(sa: StrongArm, net: str = "clk") -> LayoutFault:
                        f"track of {net} cut at x={xc:g} um between its first two vias", lay)
 
 
-def spacing(sa: StrongArm, a: str = "inn", b: str = "inp") -> LayoutFault:
+def spacing(sa: StrongArm, a: str = "outn", b: str = "inp") -> LayoutFault:
     lay = _copy(layout(sa))
     lo, hi = _neighbours(lay, a, b)
     gap = snap(r("m1.2") - SPACING_SHORTFALL_UM)

@@ -110,7 +110,12 @@ def _column_nets(col: Column) -> list[str]:
 
 def layout(block: Block, name: str | None = None, tiers: int | None = None) -> BlockLayout:
     """Lay out block in `tiers` stacked tiers of (n row, channel, p row); by default as many as
-    make the cell roughly square. Nets that span tiers meet on met2 spines at the left edge."""
+    make the cell roughly square. Nets that span tiers meet on met2 spines at the left edge.
+    A StrongArm gets its own mirror-symmetric floorplan (layout.strongarm)."""
+    from uxio.circuit.strongarm import StrongArm
+    from uxio.layout import strongarm  # imports this module: import here, not at the top
+    if isinstance(block, StrongArm):
+        return strongarm.layout(block, name)
     cell = gdstk.Cell(name or block.cell_name)
     cols, matched = columns(flatten(block))
     prims: dict[Device, Primitive] = {}
