@@ -44,14 +44,24 @@ def cmd_netlist(args: argparse.Namespace) -> int:
     return 0
 
 
+# Blocks laid out and signed off so far; their LEF is a committed view.
+LAID_OUT = ("strongarm", "ctcomp")
+
+
 def view_files(config: str) -> dict[Path, str]:
     """Every committed view of a configuration, as path -> text, from the generator."""
+    from uxio.circuit.logic_control import LogicControl
+    from uxio.views.gds import layout
+    from uxio.views.lef import lef
+    from uxio.views.verilog import verilog
+
     cfg = get_config(config)
     files: dict[Path, str] = {}
     for name, mod in char.characterizers().items():
         files[VIEWS / config / f"{name}.spice"] = netlist(mod.block(cfg))
-        for fname, text in getattr(mod, "extra_views", lambda c: {})(cfg).items():
-            files[VIEWS / config / fname] = text
+        if name in LAID_OUT:
+            files[VIEWS / config / f"{name}.lef"] = lef(layout(mod.block(cfg)))
+    files[VIEWS / config / "logic_control.v"] = verilog(LogicControl())
     return files
 
 

@@ -34,7 +34,7 @@ against the specification. `make datasheet-full` runs the full forms (5 corners 
 
     uxio spec [--json]                   the specification table, brief's figure beside the limit
     uxio netlist BLOCK [--config C]      a block's SPICE netlist
-    uxio views [--config C] [--check]    write (or check) the committed views
+    uxio views [--config C] [--check]    write (or check) the committed views (.spice, .lef, .v)
     uxio char BLOCK|all [--short|--full] [--config C] [--publish]
     uxio check [--config C] [--strict]   results against the table (NOT MEASURED is never a pass)
     uxio agree [--short|--full] [--write-views]
