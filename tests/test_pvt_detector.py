@@ -53,11 +53,12 @@ def test_ladder_matches_hand(short):
 
 
 def test_hand_vc_beside_simulation(short):
-    for corner, v in short.hand["vc"].items():
-        vdd = CFG.vdd_int_v
-        assert 1 / HAND_SWING_FACTOR < v["vc1_hand"] / v["vc1_sim"] < HAND_SWING_FACTOR, corner
-        sw_h, sw_s = vdd - v["vc2_hand"], vdd - v["vc2_sim"]
-        assert 1 / HAND_SWING_FACTOR < sw_h / sw_s < HAND_SWING_FACTOR, corner
+    vc = {k: v for k, v in short.hand.items() if k.startswith("Vc")}
+    assert len(vc) == 10  # Vc1 and the Vc2 swing at each of the five corners
+    for name, v in vc.items():
+        assert 1 / HAND_SWING_FACTOR < v["hand"] / v["sim"] < HAND_SWING_FACTOR, name
+    lad = short.hand["ladder current tt 1.8 V 27 C (uA)"]
+    assert abs(lad["hand"] / lad["sim"] - 1) < 0.02
 
 
 def test_fault_changes_code_map(short, tmp_path):

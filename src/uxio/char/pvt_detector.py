@@ -19,6 +19,8 @@ from uxio.circuit.pvt_detector import PvtDetector
 from uxio.configs import Config
 from uxio.hand import ladder as hand_ladder
 from uxio.hand import pvt_detector as hand
+from uxio.hand import strongarm as hand_sa
+from uxio.kit.models import mim_f
 from uxio.sim.ngspice import Job, model_lib_line, render, run_jobs, workers
 from uxio.spec.results import Figure, Results, RowResult
 from uxio.views.spice import SubcktNames, emit_subckts
@@ -112,15 +114,25 @@ def characterize(cfg: Config, form: str, build: Path, dut: PvtDetector | None = 
     res.figures.append(Figure("ladder current, max", round(imax[0], 3), "uA",
                               {k: imax[2][k] for k in ("corner", "vdd_scale", "temp_c")}))
     # hand Vc beside simulation at the five corners, nominal supply, 27 C
-    res.hand = {"vc": {}}
+    res.hand = {}
     nominal = [p for p in pts if p["vdd_scale"] == 1.0 and p["temp_c"] == 27.0]
     with ThreadPoolExecutor(max_workers=workers()) as pool:  # one kit OP run per corner
         hands = list(pool.map(lambda p: hand.vc_estimate(dut, PERIOD_S, p["vdd_v"], p["corner"],
                                                          p["temp_c"]), nominal))
     for p, h in zip(nominal, hands):
-        res.hand["vc"][p["corner"]] = {"vc1_hand": round(h["vc1"], 4), "vc1_sim": p["vc1"],
-                                       "vc2_hand": round(h["vc2"], 4), "vc2_sim": p["vc2"]}
-    res.hand["ladder_i_ua_tt27"] = round(hand_ladder.taps_v(lad)["i_ua"], 3)
+        res.hand[f"Vc1 {p['corner']} 1.8 V 27 C (V)"] = {"hand": round(h["vc1"], 4),
+                                                        "sim": p["vc1"]}
+        res.hand[f"Vc2 swing {p['corner']} 1.8 V 27 C (V)"] = {
+            "hand": round(p["vdd_v"] - h["vc2"], 4), "sim": round(p["vdd_v"] - p["vc2"], 4)}
+    ref = next(p for p in pts if (p["corner"], p["vdd_scale"], p["temp_c"]) == REF_CORNER)
+    # kickback: one clock edge's step (hand) against the references' rise above the lone
+    # ladder at the sampling instant (simulation: steps accumulate over the cycle)
+    kick_sim = sum(ref[f"vr{k}"] - ref["ladder_v"][k - 1] for k in (1, 2, 3, 4)) / 4
+    res.hand["kickback on a reference, tt 1.8 V 27 C (mV)"] = {
+        "hand": round(hand_sa.kickback_mv(dut.p.comp, mim_f(dut.decap.w_um, dut.decap.l_um)), 2),
+        "sim": round(1e3 * kick_sim, 2)}
+    res.hand["ladder current tt 1.8 V 27 C (uA)"] = {
+        "hand": round(hand_ladder.taps_v(lad)["i_ua"], 3), "sim": round(ref["ladder_i_ua"], 3)}
     return res
 
 
@@ -147,3 +159,40 @@ def design_refs(points: list[dict]) -> dict[str, float]:
             "vref2_frac": a1 + b1 * math.log(slow) - kick[2],
             "vref3_frac": a2 + b2 * math.log(slow) - kick[3],
             "vref4_frac": a2 + b2 * math.log(fast) - kick[4]}
+
+
+def plots(res: dict, folder: Path) -> list[Path]:
+    """Code map (measured against expected) and Vc/VDD against the drive ratio."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    pts = [p for p in res["points"] if "corner" in p]
+    fig, (a, b) = plt.subplots(1, 2, figsize=(12, 5))
+    for key, vc, refs, mark in (("r_p", "vc1", ("vr1", "vr2"), "o"),
+                                ("r_n", "vc2", ("vr3", "vr4"), "s")):
+        ok = [p for p in pts if p["correct"]]
+        bad = [p for p in pts if not p["correct"]]
+        a.scatter([p[key] for p in ok], [p[vc] / p["vdd_v"] for p in ok], marker=mark,
+                  label=f"{vc} (point correct)")
+        a.scatter([p[key] for p in bad], [p[vc] / p["vdd_v"] for p in bad], marker=mark,
+                  color="r", label=f"{vc} (point wrong)")
+        for r in refs:
+            a.axhline(sum(p[r] / p["vdd_v"] for p in pts) / len(pts), lw=0.6, ls="--")
+    for r in (2 / 3) ** 0.5, 2 ** 0.5:
+        a.axvline(r, color="k", lw=0.6)
+    a.set_xlabel("drive ratio r (Idsat / Idsat at tt 1.8 V 27 C)")
+    a.set_ylabel("Vc / VDD at the sampling edge")
+    a.set_title("Detector: Vc against drive (dashed: mean references)")
+    a.legend(fontsize=6)
+    labels = [f"{p['corner']} {p['vdd_scale']:.1f}V {p['temp_c']:g}C" for p in pts]
+    codes = [[p["ps"], p["pf"], p["ns"], p["nf"], int(p["correct"])] for p in pts]
+    b.imshow(list(zip(*codes)), aspect="auto", cmap="Greys", vmin=0, vmax=1.6)
+    b.set_yticks(range(5), ["PS", "PF", "NS", "NF", "correct"])
+    b.set_xticks(range(len(pts)), labels, fontsize=5, rotation=90)
+    b.set_title(f"Code map: {sum(p['correct'] for p in pts)} of {len(pts)} correct")
+    fig.tight_layout()
+    path = folder / "pvt_detector_code_map.png"
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+    return [path]

@@ -15,7 +15,8 @@ temperature, so that hot reads slow. In this kit the 1.8 V devices' saturation c
 |Vgs| = VDD RISES with temperature (tt, W = 10 um: pfet +9%, from -40 to 125 C), and with a
 pfet MOS capacitor Vc1 fell when hot (tt, 1.8 V: Vc1/VDD 0.568 at -40 C, 0.530 at 125 C)
 against the drive. A MiM capacitor (flat in temperature) lets Vc follow the charger's drive,
-and the charger is an L = 0.15 um device like the output stage's. The charger is wide enough
+and the charger is an L = 0.15 um device of the output stage's kind and model bin (W = 7 um,
+see CHARGER_W_UM), gate at the full rail like the output device. The charger is wide enough
 that the comparator inputs (whose capacitance follows the nfet corner) are a small part of
 the load.
 """
@@ -30,6 +31,13 @@ from uxio.circuit.cells import Inverter
 from uxio.circuit.ladder import RefLadder
 from uxio.circuit.strongarm import StrongArm
 from uxio.kit.devices import CapMimM3, Mosfet, nfet, pfet, require
+
+# Each charger is a replica of the output stage's device kind in the same model bin
+# (W >= 7 um per finger, L = 0.15 um; the reference devices of hand/pvt_detector are W = 10 um):
+# the kit's bins have their own temperature and corner terms, and a narrow charger (0.84 um nfet)
+# tracked the W = 10 um Idsat only within -11/+9 % over the 45 points (W = 7 um: +-0.3 %,
+# +-3 % at |Vds| = 0.75 VDD). The price is capacitor area: 4 and 11 MiM of 30 x 30 um.
+CHARGER_W_UM = 7.0
 
 
 @dataclass(frozen=True)
@@ -59,10 +67,9 @@ class ClockDelay(Block):
 
 @dataclass(frozen=True)
 class PDetector(Block):
-    charger: Mosfet = field(default_factory=lambda: pfet(2.0))
-    reset: Mosfet = field(default_factory=lambda: nfet(2.0))
-    cap: CapMimM3 = field(default_factory=lambda: CapMimM3(30.0, 30.0))
-    n_caps: int = 1  # parallel MiMs: the kit's MiM model ignores `mult`
+    charger: Mosfet = field(default_factory=lambda: pfet(CHARGER_W_UM))
+    reset: Mosfet = field(default_factory=lambda: nfet(8.0, nf=2))
+    cap: CapMimM3 = field(default_factory=lambda: CapMimM3(30.0, 30.0, mult=4))
     comp: StrongArm = field(default_factory=StrongArm)
     delay: ClockDelay = field(default_factory=ClockDelay)
 
@@ -71,8 +78,6 @@ class PDetector(Block):
 
     def __post_init__(self) -> None:
         require(self.charger.polarity == "p", self, "charger", self.charger.flavour, "a pfet")
-        require(self.cap.mult == 1 and 1 <= self.n_caps <= 8, self, "n_caps", self.n_caps,
-                "1..8 parallel MiMs of mult 1 (the kit ignores mult)")
         require(self.reset.polarity == "n", self, "reset", self.reset.flavour, "an nfet")
         self.instances()
 
@@ -88,7 +93,7 @@ class PDetector(Block):
             # reset releases exactly at the falling edge and the charge time is half a period
             wire(self.reset, "MRS", "vc", "clkd", "rs", "vss"),
             wire(self.reset, "MRS2", "rs", "clk", "vss", "vss"),
-            *[wire(self.cap, f"CS{k}", "vc", "vss") for k in range(self.n_caps)],
+            wire(self.cap, "CS", "vc", "vss"),
             # q = 1 when vref > vc: the pmos was too slow to reach that reference
             wire(self.comp, "XCF", "clk", "vref_hi", "vc", "pf_p", "pf_n", "pf_sr", "pf",
                  "vdd", "vss"),
@@ -99,21 +104,18 @@ class PDetector(Block):
 
 @dataclass(frozen=True)
 class NDetector(Block):
-    charger: Mosfet = field(default_factory=lambda: nfet(0.84))  # discharges vc
-    reset: Mosfet = field(default_factory=lambda: pfet(4.0))
-    cap: CapMimM3 = field(default_factory=lambda: CapMimM3(30.0, 30.0))
-    n_caps: int = 1  # parallel MiMs: the kit's MiM model ignores `mult`
+    charger: Mosfet = field(default_factory=lambda: nfet(CHARGER_W_UM))  # discharges vc
+    reset: Mosfet = field(default_factory=lambda: pfet(36.0, nf=4))
+    cap: CapMimM3 = field(default_factory=lambda: CapMimM3(30.0, 30.0, mult=11))
     comp: StrongArm = field(default_factory=StrongArm)
     delay: ClockDelay = field(default_factory=ClockDelay)
-    clk_inv: Inverter = field(default_factory=Inverter)
+    clk_inv: Inverter = field(default_factory=lambda: Inverter(1.0, 2.0))  # drives a 7 um gate
 
     ports: ClassVar[tuple[str, ...]] = ("clk", "vref_hi", "vref_lo", "ns", "nf", "vc", "vdd",
                                         "vss")
 
     def __post_init__(self) -> None:
         require(self.charger.polarity == "n", self, "charger", self.charger.flavour, "an nfet")
-        require(self.cap.mult == 1 and 1 <= self.n_caps <= 8, self, "n_caps", self.n_caps,
-                "1..8 parallel MiMs of mult 1 (the kit ignores mult)")
         require(self.reset.polarity == "p", self, "reset", self.reset.flavour, "a pfet")
         self.instances()
 
@@ -128,7 +130,7 @@ class NDetector(Block):
             wire(self.charger, "MCH", "vc", "clkb", "vss", "vss"),
             wire(self.reset, "MRS", "vc", "clkdb", "rs", "vdd"),
             wire(self.reset, "MRS2", "rs", "clkb", "vdd", "vdd"),
-            *[wire(self.cap, f"CS{k}", "vc", "vss") for k in range(self.n_caps)],
+            wire(self.cap, "CS", "vc", "vss"),
             # q = 1 when vc > vref: the nmos was too slow to pull vc below that reference
             wire(self.comp, "XCF", "clk", "vc", "vref_lo", "nf_p", "nf_n", "nf_sr", "nf",
                  "vdd", "vss"),
@@ -142,11 +144,11 @@ class PvtDetector(Block):
     # Tap fractions from char/pvt_detector.design_refs on the tt corner only (Vc/VDD against
     # log drive, put in at the code boundaries, less the kickback); the other corners test it.
     ladder: RefLadder = field(default_factory=lambda: RefLadder(
-        vref1_frac=0.524, vref2_frac=0.383, vref3_frac=0.613, vref4_frac=0.424,
+        vref1_frac=0.518, vref2_frac=0.387, vref3_frac=0.601, vref4_frac=0.463,
         total_r_ohm=60e3, w_um=0.69))
     # MiM decoupling on each reference: the StrongARMs kick charge into their inputs at every
     # clock edge, and a bare ladder tap would move by tens of mV.
-    decap: CapMimM3 = field(default_factory=lambda: CapMimM3(20.0, 20.0))
+    decap: CapMimM3 = field(default_factory=lambda: CapMimM3(30.0, 30.0))
     p: PDetector = field(default_factory=PDetector)
     n: NDetector = field(default_factory=NDetector)
 

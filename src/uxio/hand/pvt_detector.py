@@ -78,8 +78,8 @@ def vc_estimate(det: PvtDetector, period_s: float, vdd_v: float = 1.8, corner: s
     # one OP run: chargers at mid-swing for a swing of VDD/2 (the design's intent), inputs off
     i_p, i_n, cin = op_points(((p.charger, vdd_v, 0.75 * vdd_v), (n.charger, vdd_v, 0.75 * vdd_v),
                                (inp, 0.0, vdd_v / 2)), corner, temp_c)
-    c1 = p.n_caps * mim_f(p.cap.w_um, p.cap.l_um) + 2 * cin.cgg_f
-    c2 = n.n_caps * mim_f(n.cap.w_um, n.cap.l_um) + 2 * cin.cgg_f
+    c1 = p.cap.mult * mim_f(p.cap.w_um, p.cap.l_um) + 2 * cin.cgg_f
+    c2 = n.cap.mult * mim_f(n.cap.w_um, n.cap.l_um) + 2 * cin.cgg_f
     swing_p = min(i_p.id_a * t / c1, vdd_v)
     swing_n = min(i_n.id_a * t / c2, vdd_v)
     return {"vc1": swing_p, "vc2": vdd_v - swing_n, "i_p_ua": i_p.id_a * 1e6,
