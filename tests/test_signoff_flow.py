@@ -82,14 +82,7 @@ def test_results_hold_both_netlists_and_area(signed: dict, name: str) -> None:
     assert "Layout sign-off" in datasheet
 
 
-# Known open: the StrongARM layout is not mirror-symmetric. Its clk track runs 33 um beside the
-# outn track only (clk-outn 7.1 fF vs clk-outp 1.5 fF extracted), a systematic offset of about
-# +39 mV at tt without mismatch. strict: this fails as soon as a symmetric layout passes.
-SA_ASYMMETRIC = pytest.mark.xfail(strict=True, reason="StrongARM layout not symmetric: "
-                                  "extracted offset and 10 mV delay fail (see issue 6 notes)")
-
-
-@pytest.mark.parametrize("name", [pytest.param("strongarm", marks=SA_ASYMMETRIC), "ctcomp"])
+@pytest.mark.parametrize("name", ["strongarm", "ctcomp"])
 def test_extracted_rows_pass_the_spec(signed: dict, name: str) -> None:
     rc, res, so = _get(signed, name)
     ext = [r for r in res["rows"] if r["netlist"] == "extracted"]

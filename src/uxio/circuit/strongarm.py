@@ -75,7 +75,7 @@ class DffFall(Block):
 class StrongArm(Block):
     """Sized from hand/strongarm.py: the input pair sets the offset (Pelgrom), the latch
     devices are long enough that their mismatch, divided by the integration gain, stays below
-    the pair's, and the tail is wide so the decision at 10 mV is well inside 1 ns."""
+    the pair's, and the tail is wide (12 um) so the decision at 10 mV stays inside 1 ns after extraction."""
 
     w_in_um: float = 40.0
     l_in_um: float = 0.5
@@ -86,11 +86,16 @@ class StrongArm(Block):
     l_latn_um: float = 0.3
     w_latp_um: float = 4.0
     l_latp_um: float = 0.3
-    w_tail_um: float = 8.0
-    nf_tail: int = 2
+    w_tail_um: float = 12.0
+    nf_tail: int = 4
     w_pre_um: float = 1.0
-    buf: Inverter = field(default_factory=Inverter)
-    sr: Nand2 = field(default_factory=Nand2)
+    # The decision path outn -> buf1 -> buf2 -> NAND -> sr_q drives ~45 fF of extracted wire
+    # plus the other NAND and the flip-flop: tapered about 2x a stage (logical effort). buf1 is
+    # 3.5x minimum: a minimum one let the NANDs' state-dependent load kick back into outn (a
+    # systematic offset of 0.85 mV at ss/-40C, against -0.07 mV at this size).
+    buf1: Inverter = field(default_factory=lambda: Inverter(1.5, 3.0))
+    buf2: Inverter = field(default_factory=lambda: Inverter(3.0, 6.0))
+    sr: Nand2 = field(default_factory=lambda: Nand2(6.0, 6.0))
     dff: DffFall = field(default_factory=DffFall)
 
     ports: ClassVar[tuple[str, ...]] = ("clk", "inp", "inn", "outp", "outn", "sr_q", "q",
@@ -128,10 +133,10 @@ class StrongArm(Block):
             wire(pre, "MR4", "xp", "clk", "vdd", "vdd"),
             # Two inverters buffer each output: the SR latch's input capacitance depends on its
             # state, and unbuffered it gave a state-dependent offset of several mV.
-            wire(self.buf, "IB1", "outn", "bn1", "vdd", "vss"),
-            wire(self.buf, "IB2", "outp", "bp1", "vdd", "vss"),
-            wire(self.buf, "IB3", "bn1", "sn", "vdd", "vss"),
-            wire(self.buf, "IB4", "bp1", "sp", "vdd", "vss"),
+            wire(self.buf1, "IB1", "outn", "bn1", "vdd", "vss"),
+            wire(self.buf1, "IB2", "outp", "bp1", "vdd", "vss"),
+            wire(self.buf2, "IB3", "bn1", "sn", "vdd", "vss"),
+            wire(self.buf2, "IB4", "bp1", "sp", "vdd", "vss"),
             # NAND SR latch: outn low sets sr_q, outp low resets it
             wire(self.sr, "XS1", "sn", "sr_qb", "sr_q", "vdd", "vss"),
             wire(self.sr, "XS2", "sp", "sr_q", "sr_qb", "vdd", "vss"),

@@ -34,8 +34,8 @@ def _ops(sa: StrongArm, vdd_v: float, corner: str, temp_c: float):
     latn = nfet(sa.w_latn_um, sa.l_latn_um)
     latp = pfet(sa.w_latp_um, sa.l_latp_um)
     tail = nfet(sa.w_tail_um, nf=sa.nf_tail)
-    inv_n = nfet(sa.buf.wn_um, sa.buf.l_um)
-    inv_p = pfet(sa.buf.wp_um, sa.buf.l_um)
+    inv_n = nfet(sa.buf1.wn_um, sa.buf1.l_um)
+    inv_p = pfet(sa.buf1.wp_um, sa.buf1.l_um)
     pre = pfet(sa.w_pre_um)
     return op_points((
         (sa.input_device("p"), vcm, vdd_v / 2),   # integration: source near ground
