@@ -53,11 +53,6 @@ def model_lib_line(corner: str) -> str:
     return f".lib {pdk_root() / MODEL_LIB} {corner}"
 
 
-# ngspice is built with OpenMP: each process spins one thread per core. We run one process
-# per core, so several such processes thrash (measured: a 4 s deck took 90 s, two decks on
-# two cores). One thread each.
-NGSPICE_ENV = {**os.environ, "OMP_NUM_THREADS": "1"}
-
 _PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 
 
@@ -98,7 +93,8 @@ def run_deck(deck: str, label: str, expect: int, workdir: Path | None = None,
         path.write_text(deck)
         try:
             proc = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp, capture_output=True,
-                                  text=True, timeout=timeout_s, env=NGSPICE_ENV)
+                                  text=True, timeout=timeout_s,
+                                  stdin=subprocess.DEVNULL)
         except subprocess.TimeoutExpired as exc:
             raise SimulationError(f"{label}: ngspice ran over {timeout_s:.0f} s") from exc
     out = proc.stdout + proc.stderr
