@@ -72,7 +72,9 @@ def _spice_value(v: object) -> str:
     return str(v)
 
 
-_FATAL = re.compile(r"(timestep too small|singular matrix|simulation\(s\) aborted|"
+# "singular matrix" is left out: ngspice reports it during gmin/source stepping and recovers;
+# a run that never converges still ends in an abort or in missing measurements.
+_FATAL = re.compile(r"(timestep too small|simulation\(s\) aborted|"
                     r"no such vector|doAnalyses|fatal|cannot open|unknown subckt|"
                     r"could not find a valid modelname|Error on line)", re.IGNORECASE)
 
