@@ -12,7 +12,8 @@ from uxio import char
 from uxio.configs import get_config
 from uxio.datasheet import render as render_datasheet
 from uxio.kit.devices import ParameterError
-from uxio.sim.ngspice import REPO, SimulationError, ToolError, pdk_root
+from uxio.paths import REPO, check_checkout
+from uxio.sim.ngspice import SimulationError, ToolError, pdk_root
 from uxio.spec import table
 from uxio.spec.check import check, failed
 from uxio.spec.results import load_all, results_dir, write_json_atomic
@@ -217,8 +218,9 @@ def parser() -> argparse.ArgumentParser:
 def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     try:
+        check_checkout()
         return args.func(args)
-    except (ParameterError, ToolError, SimulationError, KeyError) as exc:
+    except (ParameterError, ToolError, SimulationError, KeyError, RuntimeError) as exc:
         msg = exc.args[0] if isinstance(exc, KeyError) and exc.args else exc
         print(f"uxio: error: {msg}", file=sys.stderr)
         return 2

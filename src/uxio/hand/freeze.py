@@ -9,9 +9,10 @@ import json
 import sys
 from pathlib import Path
 
+from uxio.paths import REPO
 from uxio.spec import table
 
-FROZEN_FILE = Path(__file__).resolve().parents[3] / "tests" / "cases" / "frozen_limits.json"
+FROZEN_FILE = REPO / "tests" / "cases" / "frozen_limits.json"
 
 
 def snapshot() -> dict:

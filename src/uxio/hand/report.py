@@ -9,11 +9,12 @@ import argparse
 import sys
 from pathlib import Path
 
+from uxio.paths import REPO
 from uxio.configs import get_config
 from uxio.hand import buffer, spec_rows
 from uxio.spec import table
 
-DOC = Path(__file__).resolve().parents[3] / "docs" / "hand_analysis.md"
+DOC = REPO / "docs" / "hand_analysis.md"
 
 
 def render(config: str = "default") -> str:

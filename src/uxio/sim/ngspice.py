@@ -19,7 +19,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Sequence
 
-REPO = Path(__file__).resolve().parents[3]
+from uxio.paths import REPO
+
 BENCHES = REPO / "benches"
 MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -93,10 +94,13 @@ def run_deck(deck: str, label: str, expect: int, workdir: Path | None = None,
     with tempfile.TemporaryDirectory(prefix="uxio_", dir=workdir) as tmp:
         path = Path(tmp) / "bench.cir"
         path.write_text(deck)
+        # ngspice-45 resets OpenMP to `num_threads` (default 2) at every circuit setup; it reads
+        # this file before the deck. Two 2-thread processes on 2 CPUs busy-wait on each other.
+        (Path(tmp) / ".spiceinit").write_text("set num_threads=1\n")
         try:
             proc = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp, capture_output=True,
                                   text=True, timeout=timeout_s,
-                                  stdin=subprocess.DEVNULL)
+                                  stdin=subprocess.DEVNULL, env=_ngspice_env())
         except subprocess.TimeoutExpired as exc:
             raise SimulationError(f"{label}: ngspice ran over {timeout_s:.0f} s") from exc
     out = proc.stdout + proc.stderr
@@ -135,8 +139,17 @@ def parse_records(text: str, label: str) -> list[dict[str, float]]:
     return records
 
 
+def _ngspice_env() -> dict[str, str]:
+    return {**os.environ, "OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "passive"}
+
+
+def cores() -> int:
+    """CPUs this process may run on (the affinity mask, not the machine's count)."""
+    return len(os.sched_getaffinity(0))
+
+
 def workers() -> int:
-    return max(1, int(os.environ.get("UXIO_JOBS", os.cpu_count() or 1)))
+    return max(1, int(os.environ.get("UXIO_JOBS") or cores()))
 
 
 def run_jobs(jobs: Sequence[Job], what: str,
