@@ -55,6 +55,9 @@ class Mosfet(Device):
     l_um: float
     nf: int = 1
     mult: int = 1
+    # Contacted source/drain strip length (um). When set, the netlist carries ad/as/pd/ps so the
+    # models include junction capacitance and leakage; 0 leaves them out (the older blocks).
+    sd_um: float = 0.0
 
     pins: ClassVar[tuple[str, ...]] = ("d", "g", "s", "b")
 
@@ -75,6 +78,8 @@ class Mosfet(Device):
                 self, "w_um", self.w_um, "W/nf must be on the 0.005 um grid")
         require(abs(round(self.l_um / 0.005) * 0.005 - self.l_um) < 1e-9, self, "l_um",
                 self.l_um, "L must be on the 0.005 um grid")
+        require(self.sd_um == 0.0 or 0.29 <= self.sd_um <= 5.0, self, "sd_um", self.sd_um,
+                "a contacted S/D strip is 0.29..5 um (0 = no diffusion parameters)")
 
     @property
     def polarity(self) -> str:
@@ -85,12 +90,20 @@ class Mosfet(Device):
         return f"sky130_fd_pr__{self.flavour}"
 
     def spice_params(self) -> dict[str, object]:
-        return {"w": self.w_um, "l": self.l_um, "nf": self.nf, "m": self.mult}
+        out: dict[str, object] = {"w": self.w_um, "l": self.l_um, "nf": self.nf}
+        if self.sd_um:
+            # nf fingers: (nf+1)//2 drain strips and nf//2+1 source strips, each W/nf wide.
+            wf, d = self.w_um / self.nf, self.sd_um
+            n_d, n_s = (self.nf + 1) // 2, self.nf // 2 + 1
+            out.update(ad=round(n_d * wf * d, 4), pd=round(n_d * 2 * (wf + d), 4),
+                       **{"as": round(n_s * wf * d, 4)}, ps=round(n_s * 2 * (wf + d), 4))
+        out["m"] = self.mult
+        return out
 
     def scaled(self, w_factor: float) -> "Mosfet":
         """The same device with its width scaled, snapped to the grid (used for planted faults)."""
         w = round(self.w_um * w_factor / self.nf / 0.005) * 0.005 * self.nf
-        return Mosfet(self.flavour, round(w, 4), self.l_um, self.nf, self.mult)
+        return Mosfet(self.flavour, round(w, 4), self.l_um, self.nf, self.mult, self.sd_um)
 
 
 def nfet(w_um: float, l_um: float = 0.15, nf: int = 1, mult: int = 1, lvt: bool = False) -> Mosfet:
