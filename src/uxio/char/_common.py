@@ -75,7 +75,7 @@ def write_netlist(block: Block, folder: Path, name: str = "dut.spice") -> tuple[
     """Write block's netlist for a bench; return its path and the top subckt name."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / name
-    sub = SubcktNames()(block)
+    sub = SubcktNames(block)(block)
     if block in _EXTRACTED:
         path.write_text(wrap_extracted(_EXTRACTED[block].read_text(), sub, tuple(block.ports)))
     else:

@@ -35,7 +35,7 @@ def block(cfg: Config) -> PvtDetector:
 
 
 def decks(cfg: Config, dut: PvtDetector, net: Path, sub: str) -> list[Job]:
-    names = SubcktNames()
+    names = SubcktNames(dut)
     emit_subckts(dut, names)
     lo, hi = 1 - cfg.vdd_tol, 1 + cfg.vdd_tol
     scales = (lo, 1.0, hi)

@@ -1,7 +1,10 @@
 """SPICE view: walks a block tree into a hierarchical ngspice netlist, one .subckt per cell.
 
-Two blocks of the same class with different parameters get distinct subckt names (a suffix
-from a hash of their fields), so a hierarchy may hold several sizings of one cell.
+Subckt names are unique across every netlist we emit: the top block keeps its plain name (the
+name of its layout, LVS and benches) and every block below it is named by its content, its
+class name and a hash of all its fields (`inv_3f2a1c`). Two netlists that hold one name hold
+one definition, so a deck that includes several blocks' netlists is right whatever ngspice
+does with repeated definitions (it keeps the first and drops the others silently).
 """
 from __future__ import annotations
 
@@ -17,22 +20,19 @@ def _fmt(v: object) -> str:
     return str(v)
 
 
-class SubcktNames:
-    """Gives each distinct block (class + fields) one subckt name within a netlist."""
+def content_name(block: Block) -> str:
+    """The name of a block below a top level: its cell name and a hash of its fields."""
+    return f"{block.cell_name}_{hashlib.sha1(repr(block).encode()).hexdigest()[:6]}"
 
-    def __init__(self) -> None:
-        self._by_block: dict[Block, str] = {}
-        self._taken: dict[str, Block] = {}
+
+class SubcktNames:
+    """The subckt name of each block of one netlist: `top` plain, every other block by content."""
+
+    def __init__(self, top: Block | None = None) -> None:
+        self.top = top
 
     def __call__(self, block: Block) -> str:
-        if block in self._by_block:
-            return self._by_block[block]
-        name = block.cell_name
-        if name in self._taken and self._taken[name] != block:
-            name = f"{name}_{hashlib.sha1(repr(block).encode()).hexdigest()[:6]}"
-        self._by_block[block] = name
-        self._taken[name] = block
-        return name
+        return block.cell_name if block == self.top else content_name(block)
 
 
 def device_line(inst_name: str, dev: Device, nets: list[str]) -> str:
@@ -42,7 +42,7 @@ def device_line(inst_name: str, dev: Device, nets: list[str]) -> str:
 
 def emit_subckts(top: Block, names: SubcktNames | None = None) -> str:
     """All .subckt definitions for top and its descendants, children first."""
-    names = names or SubcktNames()
+    names = names or SubcktNames(top)
     done: set[str] = set()
     out: list[str] = []
 

@@ -114,7 +114,7 @@ def verilog(top: Block) -> str:
     """The Verilog view of top: one UDP per distinct gate, one module per block above."""
     if _is_leaf(top):
         raise ParameterError(f"{top.cell_name}: give a block of gates, not a single gate")
-    names, done, out = SubcktNames(), set(), []
+    names, done, out = SubcktNames(top), set(), []
 
     def visit(block: Block) -> None:
         name = names(block)
