@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from uxio.kit.devices import ParameterError, require
+from uxio.kit.devices import ParameterError, check_fields, require
 
 PROCESS_CORNERS = ("tt", "ff", "ss", "fs", "sf")
 
@@ -23,6 +23,7 @@ class Config:
     mc_runs_full: int = 200
 
     def __post_init__(self) -> None:
+        check_fields(self)
         require(1.62 <= self.vdd_int_v <= 1.98, self, "vdd_int_v", self.vdd_int_v,
                 "core supply must be within 1.8 V +-10%")
         require(all(v in (1.8, 3.6) for v in self.vddio_v) and self.vddio_v, self, "vddio_v",

@@ -7,17 +7,75 @@ own `mult` parameter was measured to change nothing in the combined library. Lim
 """
 from __future__ import annotations
 
+import dataclasses
+import types
+import typing
 from dataclasses import dataclass
-from typing import ClassVar
+from typing import Any, ClassVar, Literal, Union, get_args, get_origin
 
 
 class ParameterError(ValueError):
-    """An out-of-range field of a dataclass: names the class, the field and the limit."""
+    """An out-of-range field of a dataclass: names the class, the field and the limit.
+    `owner` is the class whose own field is wrong (None when no field is named)."""
+
+    def __init__(self, message: str, owner: type | None = None) -> None:
+        super().__init__(message)
+        self.owner = owner
 
 
 def require(cond: bool, owner: object, field: str, value: object, limit: str) -> None:
     if not cond:
-        raise ParameterError(f"{type(owner).__name__}.{field}={value!r}: {limit}")
+        raise ParameterError(f"{type(owner).__name__}.{field}={value!r}: {limit}", type(owner))
+
+
+_HINTS: dict[type, dict[str, Any]] = {}
+
+
+def check_fields(obj: object) -> None:
+    """Every field of a dataclass holds its annotated type. A float field takes an int, no
+    field takes a bool unless it is annotated bool ('40' for a width, True for nf are refused)."""
+    cls = type(obj)
+    if cls not in _HINTS:
+        _HINTS[cls] = typing.get_type_hints(cls)
+    for f in dataclasses.fields(obj):  # type: ignore[arg-type]
+        want = _HINTS[cls].get(f.name)
+        value = getattr(obj, f.name)
+        if want is not None and not _is(value, want):
+            raise ParameterError(f"{cls.__name__}.{f.name}={value!r}: must be {_name(want)}, "
+                                 f"not {type(value).__name__}", cls)
+
+
+def _is(v: object, t: Any) -> bool:
+    origin, args = get_origin(t), get_args(t)
+    if t is Any:
+        return True
+    if t is float:
+        return isinstance(v, (int, float)) and not isinstance(v, bool)
+    if t is int:
+        return isinstance(v, int) and not isinstance(v, bool)
+    if t is type(None):
+        return v is None
+    if origin in (Union, types.UnionType):
+        return any(_is(v, a) for a in args)
+    if origin is Literal:
+        return v in args
+    if origin is tuple:
+        if not isinstance(v, tuple):
+            return False
+        if len(args) == 2 and args[1] is Ellipsis:
+            return all(_is(x, args[0]) for x in v)
+        return not args or (len(args) == len(v) and all(map(_is, v, args)))
+    if origin is not None:  # dict[...], Mapping[...]: the container type only
+        return isinstance(v, origin)
+    return isinstance(v, t) if isinstance(t, type) else True
+
+
+def _name(t: Any) -> str:
+    if t is type(None):
+        return "None"
+    if get_origin(t) in (Union, types.UnionType):
+        return " or ".join(_name(a) for a in get_args(t))
+    return t.__name__ if isinstance(t, type) and not get_args(t) else str(t).replace("typing.", "")
 
 
 # Minimum drawn L and per-finger W (um) for each 1.8 V MOS flavour we use.
@@ -62,6 +120,7 @@ class Mosfet(Device):
     pins: ClassVar[tuple[str, ...]] = ("d", "g", "s", "b")
 
     def __post_init__(self) -> None:
+        check_fields(self)
         require(self.flavour in MOS_FLAVOURS, self, "flavour", self.flavour,
                 f"must be one of {sorted(MOS_FLAVOURS)}")
         _, l_min, w_min = MOS_FLAVOURS[self.flavour]
@@ -130,6 +189,7 @@ class ResXhighPo(Device):
     pins: ClassVar[tuple[str, ...]] = ("r0", "r1", "b")
 
     def __post_init__(self) -> None:
+        check_fields(self)
         require(self.w_um in XHIGH_PO_WIDTHS_UM, self, "w_um", self.w_um,
                 f"must be one of the kit's fixed widths {XHIGH_PO_WIDTHS_UM}")
         require(XHIGH_PO_L_MIN_UM <= self.l_um <= 2000, self, "l_um", self.l_um,
@@ -158,6 +218,7 @@ class CapMimM3(Device):
     pins: ClassVar[tuple[str, ...]] = ("c0", "c1")
 
     def __post_init__(self) -> None:
+        check_fields(self)
         for f in ("w_um", "l_um"):
             v = getattr(self, f)
             require(MIM_SIDE_MIN_UM <= v <= MIM_SIDE_MAX_UM, self, f, v,
@@ -185,6 +246,7 @@ class Pnp05v5(Device):
     pins: ClassVar[tuple[str, ...]] = ("c", "b", "e")
 
     def __post_init__(self) -> None:
+        check_fields(self)
         require(self.size in PNP_SIZES, self, "size", self.size, f"must be one of {PNP_SIZES}")
         require(isinstance(self.mult, int) and self.mult >= 1, self, "mult", self.mult, ">= 1")
 

@@ -5,7 +5,7 @@ import itertools
 from dataclasses import dataclass
 
 from uxio.configs import PROCESS_CORNERS, Config
-from uxio.kit.devices import require
+from uxio.kit.devices import check_fields, require
 
 FORMS = ("short", "full")
 
@@ -17,6 +17,7 @@ class Pvt:
     temp_c: float = 27.0
 
     def __post_init__(self) -> None:
+        check_fields(self)
         require(self.corner in PROCESS_CORNERS, self, "corner", self.corner,
                 f"must be one of {PROCESS_CORNERS}")
         require(0.8 <= self.vdd_scale <= 1.2, self, "vdd_scale", self.vdd_scale, "must be in 0.8..1.2")
