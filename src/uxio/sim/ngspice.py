@@ -14,6 +14,8 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -152,19 +154,52 @@ def workers() -> int:
     return max(1, int(os.environ.get("UXIO_JOBS") or cores()))
 
 
+HEARTBEAT_S = 60.0
+
+
 def run_jobs(jobs: Sequence[Job], what: str,
-             progress: Callable[[str], None] | None = None) -> list[list[dict[str, float]]]:
-    """Run jobs over processes, one per core, printing which point and n of N as each ends."""
+             progress: Callable[[str], None] | None = None,
+             heartbeat_s: float = HEARTBEAT_S) -> list[list[dict[str, float]]]:
+    """Run jobs over processes, one per core. Prints a line when a point starts, when it ends
+    (n of N), and every heartbeat_s which points are still running and for how long."""
     say = progress or (lambda s: print(s, file=sys.stderr, flush=True))
     total = len(jobs)
     done = 0
+    running: dict[int, tuple[str, float]] = {}  # job index -> label, start time
+    lock = threading.Lock()
 
-    def one(job: Job) -> list[dict[str, float]]:
+    def one(i: int) -> list[dict[str, float]]:
         nonlocal done
-        res = run_deck(job.deck, f"{what} {job.label}", job.expect)
-        done += 1
-        say(f"[{what}] {done}/{total} {job.label}")
+        job = jobs[i]
+        with lock:
+            running[i] = (job.label, time.monotonic())
+        say(f"[{what}] start {job.label}")
+        try:
+            res = run_deck(job.deck, f"{what} {job.label}", job.expect)
+        finally:
+            with lock:
+                _, t0 = running.pop(i)
+        with lock:
+            done += 1
+            n = done
+        say(f"[{what}] {n}/{total} done {job.label} ({time.monotonic() - t0:.0f} s)")
         return res
 
-    with ThreadPoolExecutor(max_workers=min(workers(), total or 1)) as pool:
-        return list(pool.map(one, jobs))
+    stop = threading.Event()
+
+    def beat() -> None:
+        while not stop.wait(heartbeat_s):
+            now = time.monotonic()
+            with lock:
+                busy = ", ".join(f"{k} {now - t:.0f} s" for k, t in running.values())
+                n = done
+            if busy:
+                say(f"[{what}] {n}/{total} done; running: {busy}")
+
+    ticker = threading.Thread(target=beat, daemon=True)
+    ticker.start()
+    try:
+        with ThreadPoolExecutor(max_workers=min(workers(), total or 1)) as pool:
+            return list(pool.map(one, range(total)))
+    finally:
+        stop.set()
