@@ -7,7 +7,7 @@ VENV := .venv
 UXIO := $(VENV)/bin/uxio
 VPY := $(VENV)/bin/python
 
-.PHONY: install tools views datasheet datasheet-full test check release clean
+.PHONY: install tools views datasheet datasheet-full publish test check release clean
 
 # The venv is built once; make re-runs pip only when the requirements change.
 $(VENV)/.installed: requirements.txt pyproject.toml
@@ -30,16 +30,29 @@ datasheet: views
 	$(UXIO) char all --$(FORM) --config $(CONFIG)
 	$(UXIO) check --config $(CONFIG)
 
-# Full forms (every corner x VDD x temperature, MC >= 200), published into datasheets/.
+# Full forms (every corner x VDD x temperature, MC >= 200) on the schematic, then the sign-off
+# of every laid-out block (its benches again on the extracted netlist, full form), then the
+# datasheets are published into datasheets/ with both columns.
 datasheet-full: views
-	$(UXIO) char all --full --publish --config $(CONFIG)
+	$(UXIO) char all --full --config $(CONFIG)
+	$(UXIO) signoff all --full --config $(CONFIG)
+	$(UXIO) publish all --config $(CONFIG)
 	$(UXIO) check --config $(CONFIG)
+
+# Datasheets from the results already in build/ (no simulation).
+publish: $(VENV)/.installed
+	$(UXIO) publish all --config $(CONFIG)
 
 test: $(VENV)/.installed
 	$(VPY) -m pytest -q -p no:cacheprovider --durations=15
 
 check: $(VENV)/.installed
 	$(UXIO) check --config $(CONFIG)
+
+# A git tag vX.Y (VERSION=vX.Y, default the next minor), cut only when no figure is open in any
+# configuration with full-form results (make datasheet-full CONFIG=each); refused with the list.
+release: $(VENV)/.installed
+	$(UXIO) release $(if $(VERSION),--version $(VERSION))
 
 clean:
 	rm -rf build

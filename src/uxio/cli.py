@@ -3,19 +3,22 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import shutil
+import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
 from uxio import char
-from uxio.configs import get_config
-from uxio.datasheet import render as render_datasheet
+from uxio.configs import CONFIGS, get_config
+from uxio.datasheet import render as render_datasheet, write_csvs
 from uxio.kit.devices import ParameterError
 from uxio.paths import REPO, check_checkout
-from uxio.sim.ngspice import SimulationError, ToolError, pdk_root
+from uxio.sim.ngspice import SimulationError, ToolError, pdk_root, render, require_tool
 from uxio.spec import table
-from uxio.spec.check import check, failed
+from uxio.spec.check import check, failed, open_figures
 from uxio.spec.results import load_all, results_dir, write_json_atomic
 from uxio.views.spice import netlist
 
@@ -96,45 +99,141 @@ def cmd_char(args: argparse.Namespace) -> int:
         t0 = time.time()
         print(f"== {name}: {form} characterization, configuration {cfg.name}", file=sys.stderr)
         res = mod.characterize(cfg, form, BUILD).as_json()
-        plots = mod.plots(res, out) if hasattr(mod, "plots") else []
-        (out / "datasheet.md").write_text(render_datasheet(res, plots))
         write_json_atomic(stale, res)
+        datasheet(name, res, out)
         print(f"== {name}: done in {time.time() - t0:.0f} s -> {stale.relative_to(REPO)}",
               file=sys.stderr)
         if args.publish:
-            dest = DATASHEETS / cfg.name / name
-            dest.mkdir(parents=True, exist_ok=True)
-            for f in [out / "datasheet.md", *plots]:
-                shutil.copy(f, dest / f.name)
-            print(f"== {name}: datasheet published to {dest.relative_to(REPO)}", file=sys.stderr)
+            publish(cfg.name, name)
     return 0
 
 
+def datasheet(name: str, res: dict, folder: Path) -> list[Path]:
+    """datasheet.md of a result with its plots and CSV files, in folder; returns every file."""
+    mod = char.get(name)
+    plots = mod.plots(res, folder) if hasattr(mod, "plots") else []
+    csvs = write_csvs(res, folder)
+    md = folder / "datasheet.md"
+    md.write_text(render_datasheet(res, plots, csvs))
+    return [md, *plots, *csvs]
+
+
+def publish(config: str, name: str) -> Path:
+    """Copy a block's datasheet, built afresh from build/<config>/<block>/results.json (with
+    the sign-off's extracted rows when it ran), into datasheets/<config>/<block>/."""
+    res_file = results_dir(BUILD, config, name) / "results.json"
+    if not res_file.is_file():
+        raise ToolError(f"no results for {name} ({res_file.relative_to(REPO)}): run uxio char {name}")
+    dest = DATASHEETS / config / name
+    if dest.exists():
+        shutil.rmtree(dest)  # files of an earlier layout of the datasheet must not linger
+    dest.mkdir(parents=True)
+    datasheet(name, json.loads(res_file.read_text()), dest)
+    print(f"== {name}: datasheet published to {dest.relative_to(REPO)}", file=sys.stderr)
+    return dest
+
+
+def cmd_publish(args: argparse.Namespace) -> int:
+    cfg = get_config(args.config)
+    for name in (list(char.characterizers()) if args.block == "all" else [args.block]):
+        publish(cfg.name, name)
+    return 0
+
+
+def stale_blocks(config: str) -> list[str]:
+    """Blocks whose results were measured on another netlist than the generator's today."""
+    cfg = get_config(config)
+    out = []
+    for name, mod in char.characterizers().items():
+        dut = results_dir(BUILD, cfg.name, name) / "dut.spice"
+        if dut.is_file() and dut.read_text() != netlist(mod.block(cfg)):
+            out.append(name)
+    return out
+
+
+def open_list(config: str, release: bool = False) -> list[str]:
+    return open_figures(load_all(BUILD, get_config(config).name), char.characterizers(),
+                        LAID_OUT, release=release, stale=stale_blocks(config))
+
+
+def print_open(items: list[str], config: str) -> None:
+    print(f"\nOpen figures, configuration {config} ({len(items)}):" if items else
+          f"\nOpen figures, configuration {config}: none")
+    for i in items:
+        print(f"  {i}")
+
+
 def cmd_check(args: argparse.Namespace) -> int:
-    results = load_all(BUILD, get_config(args.config).name)
-    verdicts = check(results)
+    config = get_config(args.config).name
+    verdicts = check(load_all(BUILD, config))
     for v in verdicts:
         print(f"{v.status:13} {v.id:22} {v.detail}")
     n = {s: sum(v.status == s for v in verdicts) for s in ("PASS", "FAIL", "NOT MEASURED")}
     print(f"spec check: {n['PASS']} passed, {n['FAIL']} failed, {n['NOT MEASURED']} not measured")
+    items = open_list(config, release=args.release)
+    print_open(items, config)
+    if args.release:
+        return 1 if items else 0
     return 1 if failed(verdicts, args.strict) else 0
+
+
+RELEASE_TAG = re.compile(r"^v(\d+)\.(\d+)$")
+
+
+def _git(*args: str) -> str:
+    return subprocess.run(["git", "-C", str(REPO), *args], capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+def next_version(tags: list[str]) -> str:
+    """The next minor release after the highest vX.Y tag; v0.1 for the first."""
+    have = [tuple(map(int, m.groups())) for m in map(RELEASE_TAG.match, tags) if m]
+    major, minor = max(have, default=(0, 0))
+    return f"v{major}.{minor + 1}"
+
+
+def cmd_release(args: argparse.Namespace) -> int:
+    """Tag vX.Y only when every configuration's open-figures list, with full-form results, is
+    empty and the checkout is committed; otherwise print what is open and tag nothing."""
+    blockers = []
+    if _git("status", "--porcelain", "--untracked-files=no"):
+        blockers.append("UNCOMMITTED   the checkout has uncommitted changes: a tag must name "
+                        "what was measured")
+    configs = [get_config(c).name for c in (args.config or list(CONFIGS))]
+    for config in configs:
+        blockers += [f"[{config}] {i}" for i in open_list(config, release=True)]
+    version = args.version or next_version(_git("tag", "--list", "v*").splitlines())
+    if not RELEASE_TAG.match(version):
+        raise ToolError(f"release version {version!r}: must be vX.Y")
+    if blockers:
+        print(f"release {version} refused: {len(blockers)} open figures")
+        for b in blockers:
+            print(f"  {b}")
+        return 1
+    summary = "; ".join(f"{c}: every row measured (full form), passes with margin" for c in configs)
+    _git("tag", "-a", version, "-m", f"uxio {version}: {summary}")
+    print(f"tagged {version} at {_git('rev-parse', '--short', 'HEAD')}: {summary}")
+    return 0
 
 
 def cmd_signoff(args: argparse.Namespace) -> int:
     from uxio.signoff import flow
     from uxio.signoff._tools import SignoffError
-    try:
-        so, _ = flow.run(args.block, get_config(args.config), "full" if args.full else "short",
-                         BUILD, log=lambda m: print(f"== {m}", file=sys.stderr))
-    except SignoffError as exc:
-        print(f"uxio: error: {exc}", file=sys.stderr)
-        return 2
-    for p in so.problems():
-        print(f"FAIL {p}")
-    print(f"signoff {args.block}: DRC magic {so.magic.errors} / klayout {so.klayout.errors}, "
-          f"LVS {'clean' if so.lvs.clean else 'NOT clean'}, area {so.area_mm2:.5f} mm2, "
-          f"{'CLEAN' if so.clean else 'FAILED'}")
-    return 0 if so.clean else 1
+    worst = 0
+    for name in (LAID_OUT if args.block == "all" else (args.block,)):
+        try:
+            so, _ = flow.run(name, get_config(args.config), "full" if args.full else "short",
+                             BUILD, log=lambda m: print(f"== {m}", file=sys.stderr))
+        except SignoffError as exc:
+            print(f"uxio: error: {exc}", file=sys.stderr)
+            return 2
+        for p in so.problems():
+            print(f"FAIL {p}")
+        print(f"signoff {name}: DRC magic {so.magic.errors} / klayout {so.klayout.errors}, "
+              f"LVS {'clean' if so.lvs.clean else 'NOT clean'}, area {so.area_mm2:.5f} mm2, "
+              f"{'CLEAN' if so.clean else 'FAILED'}")
+        worst = max(worst, 0 if so.clean else 1)
+    return worst
 
 
 def cmd_agree(args: argparse.Namespace) -> int:
@@ -153,19 +252,91 @@ def cmd_agree(args: argparse.Namespace) -> int:
 TOOLS = {"ngspice": "simulation", "openvaf": "Verilog-A models", "iverilog": "logic views",
          "vvp": "logic views", "magic": "DRC and extraction", "netgen": "LVS",
          "klayout": "DRC"}
+NGSPICE_VERSION = "45"
+# Kit files the flow reads, below $PDK_ROOT.
+KIT_FILES = {"sky130A/libs.tech/magic/sky130A.tech": "Magic's sky130A tech file",
+             "sky130A/libs.tech/magic/sky130A.magicrc": "Magic's sky130A rc file",
+             "sky130A/libs.tech/netgen/sky130A_setup.tcl": "netgen's sky130A setup file",
+             "sky130A/libs.tech/klayout/drc/sky130A_mr.drc": "KLayout's sky130A DRC deck"}
+# What each command needs before any work starts.
+NEEDS = {"char": ("ngspice",), "agree": ("ngspice", "openvaf", "iverilog", "vvp"),
+         "signoff": tuple(TOOLS)}
+
+
+def preflight(cmd: str) -> None:
+    """The kit and the tools a command needs, checked before it starts any work."""
+    if cmd not in NEEDS:
+        return
+    pdk_root()
+    for t in NEEDS[cmd]:
+        require_tool(t)
+    if cmd == "signoff":
+        root = pdk_root()
+        for f, what in KIT_FILES.items():
+            if not (root / f).is_file():
+                raise ToolError(f"{what} missing: {root / f}")
+
+
+def _ngspice_version() -> None:
+    out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL, timeout=30).stdout
+    m = re.search(r"ngspice-(\d+)", out)
+    if not m or m.group(1) != NGSPICE_VERSION:
+        found = f"ngspice-{m.group(1)}" if m else f"no version in {out.strip()[:80]!r}"
+        raise ToolError(f"{found}; ngspice-{NGSPICE_VERSION} is needed (OSDI, .control loops)")
+
+
+def _osdi_works() -> None:
+    """Compile a 1 kohm Verilog-A resistor with OpenVAF, load it in ngspice, read 1 mA at 1 V."""
+    from uxio.sim.ngspice import BENCHES, run_deck
+    with tempfile.TemporaryDirectory(prefix="uxio_doctor_") as tmp:
+        osdi = Path(tmp) / "doctor_res.osdi"
+        proc = subprocess.run(["openvaf", str(BENCHES / "doctor_res.va"), "-o", str(osdi)],
+                              capture_output=True, text=True, timeout=120)
+        if proc.returncode != 0 or not osdi.is_file():
+            raise ToolError(f"openvaf could not compile a tiny Verilog-A model: "
+                            f"{(proc.stdout + proc.stderr).strip()[-200:]}")
+        (rec,) = run_deck(render("doctor_osdi.cir", osdi=osdi), "doctor OSDI", 1)
+    if abs(rec["i"] - 1e-3) > 1e-6:
+        raise ToolError(f"ngspice's OSDI model gave {rec['i']:g} A where 1 mA was due")
+
+
+def _magic_tech() -> None:
+    rc = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+    with tempfile.TemporaryDirectory(prefix="uxio_doctor_") as tmp:
+        script = Path(tmp) / "tech.tcl"
+        script.write_text('puts "TECH=[tech name]"\nquit -noprompt\n')
+        out = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                             capture_output=True, text=True, cwd=tmp, timeout=120,
+                             stdin=subprocess.DEVNULL).stdout
+    if "TECH=sky130A" not in out:
+        raise ToolError(f"Magic did not load the sky130A tech file with {rc}")
 
 
 def cmd_doctor(args: argparse.Namespace) -> int:
-    missing = [f"{t} ({why})" for t, why in TOOLS.items() if not shutil.which(t)]
+    problems = [f"{t} ({why}) not found on PATH" for t, why in TOOLS.items() if not shutil.which(t)]
     try:
         root = pdk_root()
     except ToolError as exc:
-        missing.append(str(exc))
+        problems.append(str(exc))
         root = None
-    if missing:
-        print("uxio: error: missing: " + "; ".join(missing), file=sys.stderr)
+    if root is not None:
+        problems += [f"{what} missing: {root / f}" for f, what in KIT_FILES.items()
+                     if not (root / f).is_file()]
+    checks = [("ngspice", "version", _ngspice_version), ("openvaf", "OSDI", _osdi_works),
+              ("magic", "sky130A tech", _magic_tech)]
+    if not problems:
+        for tool, what, fn in checks:
+            try:
+                fn()
+            except (ToolError, SimulationError, subprocess.SubprocessError, OSError) as exc:
+                problems.append(f"{tool} {what}: {exc}")
+    if problems:
+        for p in problems:
+            print(f"uxio: error: {p}", file=sys.stderr)
         return 2
-    print(f"tools found: {', '.join(TOOLS)}; PDK_ROOT={root}")
+    print(f"tools found: {', '.join(TOOLS)}; ngspice-{NGSPICE_VERSION} loads OSDI models; "
+          f"Magic loads sky130A; PDK_ROOT={root}")
     return 0
 
 
@@ -201,12 +372,23 @@ def parser() -> argparse.ArgumentParser:
     s.add_argument("--write-views", action="store_true",
                    help="rewrite the committed .v/.va views from this run's fit")
     s.set_defaults(func=cmd_agree)
-    s = sub.add_parser("check", help="hold all results against the specification")
+    s = sub.add_parser("check", help="hold all results against the specification; "
+                       "ends with the one list of open figures")
     s.add_argument("--config", default="default")
     s.add_argument("--strict", action="store_true", help="a NOT MEASURED row also fails")
+    s.add_argument("--release", action="store_true",
+                   help="fail unless the open list (with full-form results) is empty")
     s.set_defaults(func=cmd_check)
+    s = sub.add_parser("publish", help="datasheets from build/ results into datasheets/")
+    s.add_argument("block", nargs="?", default="all")
+    s.add_argument("--config", default="default")
+    s.set_defaults(func=cmd_publish)
+    s = sub.add_parser("release", help="tag vX.Y when no figure is open in any configuration")
+    s.add_argument("--version", help="the tag, vX.Y (default: the next minor)")
+    s.add_argument("--config", action="append", help="only these configurations (repeatable)")
+    s.set_defaults(func=cmd_release)
     s = sub.add_parser("signoff", help="layout, DRC, LVS, RC extraction and extracted benches")
-    s.add_argument("block")
+    s.add_argument("block", help=f"a laid-out block or 'all' ({', '.join(LAID_OUT)})")
     g = s.add_mutually_exclusive_group()
     g.add_argument("--short", action="store_true", help="CI form (default)")
     g.add_argument("--full", action="store_true", help="datasheet form")
@@ -219,6 +401,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     try:
         check_checkout()
+        preflight(args.cmd)
         return args.func(args)
     except (ParameterError, ToolError, SimulationError, KeyError, RuntimeError) as exc:
         msg = exc.args[0] if isinstance(exc, KeyError) and exc.args else exc

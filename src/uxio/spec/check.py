@@ -1,9 +1,40 @@
-"""The checker: holds every measured row against the table. NOT MEASURED is never a pass."""
+"""The checker: holds every measured row against the table. NOT MEASURED is never a pass.
+
+Margin, the same rule for every row (the design target is MARGIN_TARGET at the worst point):
+- a one-sided limit: the distance from the worst value to the limit, over the limit
+  (delay 0.8 ns against <= 1 ns: 20%);
+- a window (min and max): the distance to the nearer edge over half the window
+  (duty cycle 51% in 45..55%: 80%);
+- a count of correct points (unit `points`) has no margin: all points are right or the row fails.
+
+`open_figures` gathers everything not done into ONE list: rows that FAIL, rows NOT MEASURED,
+rows below the margin target, blocks with no results, laid-out blocks with no extracted rows or
+an unclean sign-off; for a release also results of the short form or of an older netlist.
+"""
 from __future__ import annotations
 
 from dataclasses import dataclass
+from typing import Iterable, Optional
 
-from uxio.spec.table import ROWS, row
+from uxio.spec.table import ROWS, SpecRow, row
+
+MARGIN_TARGET = 0.20
+
+
+def margin(spec: SpecRow, value: float) -> Optional[float]:
+    """Margin of a value against a row's limit (negative when it fails); None for a count."""
+    lo, hi = spec.limit_min, spec.limit_max
+    if spec.unit == "points":
+        return None
+    if lo is not None and hi is not None:
+        return min(value - lo, hi - value) / ((hi - lo) / 2)
+    if hi is not None:
+        return (hi - value) / abs(hi)
+    return (value - lo) / abs(lo)  # type: ignore[operator]
+
+
+def margin_text(m: Optional[float]) -> str:
+    return "n/a (count)" if m is None else f"{m * 100:.0f}%"
 
 
 @dataclass(frozen=True)
@@ -11,6 +42,11 @@ class Verdict:
     id: str
     status: str  # PASS, FAIL or NOT MEASURED
     detail: str
+    margin: Optional[float] = None  # at the worst point; None when not measured or a count
+
+    @property
+    def below_margin(self) -> bool:
+        return self.status == "PASS" and self.margin is not None and self.margin < MARGIN_TARGET
 
 
 def check(results: list[dict]) -> list[Verdict]:
@@ -28,17 +64,19 @@ def check(results: list[dict]) -> list[Verdict]:
             ok = spec.passes(r["value"])  # re-judged here: a stored pass flag is not trusted
             seen.add(r["id"])
             where = ", ".join(f"{k}={v}" for k, v in r.get("worst", {}).items())
+            m = margin(spec, r["value"])
             verdicts.append(Verdict(
                 r["id"], "PASS" if ok else "FAIL",
                 f"{res['block']} [{r['netlist']}]: {r['value']:.4g} {spec.unit} vs "
-                f"{spec.limit_text()} (worst at {where or 'n/a'})"))
+                f"{spec.limit_text()}, margin {margin_text(m)} (worst at {where or 'n/a'})", m))
     if areas:
         spec, total = row("area"), sum(a for _, a in areas)
         seen.add("area")
         parts = " + ".join(f"{b} {a:.4g}" for b, a in areas)
+        m = margin(spec, total)
         verdicts.append(Verdict("area", "PASS" if spec.passes(total) else "FAIL",
                                 f"sum of laid-out blocks {total:.4g} {spec.unit} ({parts}) vs "
-                                f"{spec.limit_text()}"))
+                                f"{spec.limit_text()}, margin {margin_text(m)}", m))
     for spec in ROWS:
         if spec.id not in seen:
             verdicts.append(Verdict(spec.id, "NOT MEASURED", f"limit {spec.limit_text()}"))
@@ -48,3 +86,41 @@ def check(results: list[dict]) -> list[Verdict]:
 def failed(verdicts: list[Verdict], strict: bool = False) -> bool:
     bad = {"FAIL", "NOT MEASURED"} if strict else {"FAIL"}
     return any(v.status in bad for v in verdicts)
+
+
+def open_figures(results: list[dict], blocks: Iterable[str], laid_out: Iterable[str],
+                 release: bool = False, stale: Iterable[str] = ()) -> list[str]:
+    """Everything that keeps the design from done, one line each (empty: nothing open).
+    blocks: every characterized block; laid_out: those with a layout (their rows must also be
+    measured on the extracted netlist). For a release (release=True) every block's results
+    must be of the full form, and none stale (measured on a netlist other than today's)."""
+    out: list[str] = []
+    by_block = {r["block"]: r for r in results}
+    for b in blocks:
+        res = by_block.get(b)
+        if res is None:
+            out.append(f"NOT RUN       {b}: no results (uxio char {b})")
+            continue
+        if release and res["form"] != "full":
+            out.append(f"SHORT FORM    {b}: a release needs the full form (make datasheet-full)")
+        if b in stale:
+            out.append(f"STALE         {b}: results of another netlist than today's "
+                       f"(uxio char {b})")
+        if b in laid_out:
+            so = res.get("signoff")
+            ids = {r["id"] for r in res["rows"] if r["id"] != "area"}
+            ext = {r["id"] for r in res["rows"] if r["netlist"] == "extracted"}
+            if so is None:
+                out.append(f"NOT EXTRACTED {b}: laid out, no sign-off results "
+                           f"(uxio signoff {b})")
+            else:
+                if ids - ext:
+                    out.append(f"NOT EXTRACTED {b}: {', '.join(sorted(ids - ext))} measured on "
+                               "the schematic only")
+                out += [f"SIGN-OFF      {b}: {p}" for p in so.get("problems", [])]
+    for v in check(results):
+        if v.status != "PASS":
+            out.append(f"{v.status:13} {v.id}: {v.detail}")
+        elif v.below_margin:
+            out.append(f"{'LOW MARGIN':13} {v.id}: {v.detail}; target {MARGIN_TARGET:.0%}")
+    return out
