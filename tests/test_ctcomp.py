@@ -17,8 +17,8 @@ CFG = get_config("default")
 
 
 @pytest.fixture(scope="module")
-def res(tmp_path_factory):
-    return char.characterize(CFG, "short", tmp_path_factory.mktemp("ctcomp"))
+def res(short_results):
+    return short_results("ctcomp")
 
 
 def _row(res, rid):

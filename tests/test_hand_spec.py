@@ -5,7 +5,6 @@ asserted here come from those runs, not from numbers written into the test.
 """
 from __future__ import annotations
 
-import importlib.util
 import json
 
 import pytest
@@ -114,12 +113,8 @@ def test_slew_window_met_with_legs_as_coded():
 
 # The ctcomp rows are not run here: uxio.hand.ctcomp's operating-point sweeps take about a
 # minute on 2 cores at the four corners; `python -m uxio.hand.report` runs them.
-@pytest.mark.parametrize("rid,block", [("dyncomp_offset_sigma", "strongarm"),
-                                       ("dyncomp_delay", "strongarm")])
-def test_comparator_rows(rid, block):
-    for module in (f"uxio.hand.{block}", f"uxio.char.{block}"):
-        if importlib.util.find_spec(module) is None:
-            pytest.skip(f"{module} not in the tree yet")
+@pytest.mark.parametrize("rid", ["dyncomp_offset_sigma", "dyncomp_delay"])
+def test_comparator_rows(rid):
     h = spec_rows.HAND[rid](CFG)
     assert h.verdict == ("confirm" if not table.row(rid).revisions else "revise")
     assert h.unit == table.row(rid).unit and len(h.notes) >= 40

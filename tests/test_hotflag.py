@@ -18,8 +18,8 @@ HAND_TRIP_K = 10.0  # hand trip temperature within this of simulation
 
 
 @pytest.fixture(scope="module")
-def res(tmp_path_factory):
-    return char.characterize(CFG, "short", tmp_path_factory.mktemp("hotflag"))
+def res(short_results):
+    return short_results("hotflag")
 
 
 def _fig(res, start):

@@ -21,8 +21,8 @@ PAPER = REPO.parent / "shared" / "reference" / "wang2023_2xvdd_finfet_output_buf
 BUILD = REPO / "build" / "test_logic_control"
 
 
-@pytest.mark.skipif(not PAPER.is_file(), reason="shared reference not beside the repository")
 def test_table_data_is_the_papers_text():
+    assert PAPER.is_file(), f"{PAPER} is missing: ../shared must be beside the checkout"
     lines = PAPER.read_text().splitlines()
     for half in json.loads(logic.TABLE.read_text())["tables"].values():
         first, last = half["lines"]

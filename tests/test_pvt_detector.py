@@ -15,8 +15,8 @@ LADDER_TAP_MV = 5.0  # lone ladder against the kit-formula hand taps, every poin
 
 
 @pytest.fixture(scope="module")
-def short(tmp_path_factory):
-    return char.characterize(CFG, "short", tmp_path_factory.mktemp("pvt_detector"))
+def short(short_results):
+    return short_results("pvt_detector")
 
 
 def test_all_45_points_measured_and_row_counts_them(short):

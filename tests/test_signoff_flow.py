@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from uxio import char, cli
+from uxio import cli
 from uxio.char._common import use_extracted, wrap_extracted, write_netlist
 from uxio.circuit.strongarm import StrongArm
 from uxio.configs import get_config
@@ -24,7 +24,7 @@ from uxio.spec.table import row
 REPO = Path(__file__).resolve().parents[1]
 BUILD = REPO / "build" / "test_signoff_flow"
 CFG = get_config("default")
-BLOCKS = ["strongarm", "ctcomp"]
+BLOCKS = list(cli.LAID_OUT)
 
 
 @pytest.fixture(scope="module")
@@ -33,8 +33,6 @@ def signed() -> dict:
     out = {}
     shutil.rmtree(BUILD, ignore_errors=True)
     for name in BLOCKS:
-        if name not in char.characterizers():
-            continue
         src, dst = REPO / "build" / CFG.name / name, BUILD / CFG.name / name
         if (src / "results.json").is_file() and (src / "dut.spice").is_file():
             dst.mkdir(parents=True, exist_ok=True)
@@ -49,8 +47,6 @@ def signed() -> dict:
 
 
 def _get(signed: dict, name: str):
-    if name not in signed:
-        pytest.skip(f"no characterizer for {name} yet (uxio.char.{name})")
     return signed[name]
 
 

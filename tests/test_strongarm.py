@@ -16,8 +16,8 @@ HAND_DELAY_FACTOR = 2.0  # hand delay within this factor of the simulated one, e
 
 
 @pytest.fixture(scope="module")
-def short(tmp_path_factory):
-    return char.characterize(CFG, "short", tmp_path_factory.mktemp("strongarm"))
+def short(short_results):
+    return short_results("strongarm")
 
 
 def _rows(res):

@@ -64,6 +64,16 @@ class Results:
     points: list[dict] = field(default_factory=list)
     hand: dict = field(default_factory=dict)
 
+    @classmethod
+    def from_json(cls, d: dict, netlist: str = "schematic") -> "Results":
+        """The results of one netlist back from results.json (each row re-judged)."""
+        return cls(d["block"], d["config"], d["form"],
+                   [RowResult(r["id"], r["value"], r["unit"], r["worst"], r["netlist"], r.get("typ"))
+                    for r in d["rows"] if r["netlist"] == netlist],
+                   [Figure(**f) for f in d["figures"] if f["netlist"] == netlist],
+                   d["points"] if netlist == "schematic" else d.get("extracted_points", []),
+                   d.get("hand", {}))
+
     def as_json(self) -> dict:
         return {"block": self.block, "config": self.config, "form": self.form,
                 "rows": [r.as_json() for r in self.rows],
