@@ -11,10 +11,17 @@ every measured figure against the specification over corners and Monte Carlo.
     export PDK_ROOT=<folder that holds sky130A>
     make install
 
-`make install` installs the Python requirements (`requirements.txt`, the package in editable mode)
-and runs `uxio doctor`, which names any missing tool with a one-line error. Tools needed on PATH:
-ngspice (45), OpenVAF, Icarus Verilog (iverilog, vvp), Magic, Netgen, KLayout; and the sky130A kit
-under `$PDK_ROOT`. Every package named by the brief is served here (gdstk from PyPI).
+`make install` builds this checkout's own virtual environment `.venv/` once (the pinned
+`requirements.txt`, then the package in editable mode; make re-runs pip only when
+`requirements.txt` or `pyproject.toml` change) and runs `uxio doctor`. Every command runs from
+`.venv/bin/uxio` (or `.venv/bin/python -m uxio`), so a second checkout never writes into the
+first; uxio refuses to run from inside another checkout's folder. `uxio doctor` checks, with a
+one-line error each: the tools on PATH (ngspice, OpenVAF, Icarus Verilog iverilog/vvp, Magic,
+Netgen, KLayout), ngspice's version (45), that ngspice loads a Verilog-A model compiled by
+OpenVAF (OSDI), that Magic loads the sky130A tech file, and the kit files under `$PDK_ROOT`
+(models, Magic tech and rc, netgen setup, KLayout DRC deck). Commands that simulate check the
+kit and their tools before they start any work. Every package named by the brief is served here
+(gdstk from PyPI).
 
 ## Main job
 
@@ -22,13 +29,51 @@ under `$PDK_ROOT`. Every package named by the brief is served here (gdstk from P
 
 Regenerates the committed views (`views/default/`), runs the short characterization of every block
 (`uxio char all --short`: typical plus the slow and fast PVT extremes, and a fixed-seed Monte Carlo),
-writes `build/default/<block>/results.json` and `datasheet.md`, then `uxio check` holds every result
-against the specification. `make datasheet-full` runs the full forms (5 corners x VDD +-10% x
--40/27/125 C, MC >= 200 runs) and publishes the datasheets to `datasheets/`.
+writes `build/default/<block>/results.json`, `datasheet.md`, its plots and CSV files, then
+`uxio check` holds every result against the specification and ends with the open-figures list.
+`make datasheet-full` runs the full forms (5 corners x VDD +-10% x -40/27/125 C, MC >= 200 runs),
+signs off every laid-out block on its extracted netlist in the full form (`uxio signoff all
+--full`), and publishes the datasheets to `datasheets/` (`make publish` re-publishes from the
+results already in `build/`). A datasheet shows per spec row the schematic and the extracted
+figure ("not extracted" until the sign-off ran), the margin at the worst point, the brief's
+sentence once per table, the plots, and links the raw points, Monte Carlo draws and hand
+estimates as CSV files beside it.
+
+Long runs print a line when each point starts and ends (n of N) and, every minute, which points
+are still running and for how long. ngspice runs one process per CPU of the affinity mask
+(`taskset`; `UXIO_JOBS=N` bounds it), each with one OpenMP thread (`.spiceinit`:
+`set num_threads=1`; see `../shared/TOOLCHAIN.md`).
+
+## The open-figures list and the release
+
+`uxio check` ends with ONE list of everything not done: spec rows that FAIL or are NOT MEASURED,
+rows below the 20% margin target (LOW MARGIN), blocks not run, laid-out blocks without extracted
+figures or with sign-off problems, results of an older netlist (STALE). Margin is the distance
+from the worst value to the limit over the limit (over half the window for a min..max row such
+as duty cycle; the detector's count of correct points has no margin: all 45 or fail).
+`uxio check` fails only on a FAIL (`--strict` also on NOT MEASURED).
+
+    make release [VERSION=vX.Y]
+
+cuts the annotated git tag `vX.Y` (default: the next minor after the highest tag) only when the
+checkout is committed and the list is empty for every configuration with full-form results
+(`make datasheet-full CONFIG=<each>`: a short-form result is itself an open item); otherwise it
+prints the list and tags nothing.
 
 ## Tests
 
     make test
+
+Every test runs; none is skipped. A missing input (`../shared` beside the checkout, the kit) is a
+failure with its reason. `make test` prints the 15 slowest tests.
+
+## CI
+
+    bash .ci/run
+
+install, views check, `make datasheet`, `uxio agree --short`, `make test`; it ends with the budget
+report (each stage's time, the slowest tests) and the open-figures list. Target: 30 minutes under
+`taskset -c 0,1` for the present blocks (60 with the whole buffer).
 
 ## The tool
 
@@ -36,15 +81,21 @@ against the specification. `make datasheet-full` runs the full forms (5 corners 
     uxio netlist BLOCK [--config C]      a block's SPICE netlist
     uxio views [--config C] [--check]    write (or check) the committed views (.spice, .lef, .v)
     uxio char BLOCK|all [--short|--full] [--config C] [--publish]
-    uxio check [--config C] [--strict]   results against the table (NOT MEASURED is never a pass)
+    uxio check [--config C] [--strict] [--release]
+                                         results against the table, then the open-figures list
+    uxio publish [BLOCK|all] [--config C]
+                                         datasheets from build/ results into datasheets/
+    uxio release [--version vX.Y]        tag a release when nothing is open
     uxio agree [--short|--full] [--write-views]
                                          Verilog-A / Verilog views against the transistor netlists,
                                          and the committed views against a fresh fit
-    uxio signoff BLOCK [--short|--full]  layout -> Magic and KLayout DRC, netgen LVS, Magic RC
+    uxio signoff BLOCK|all [--short|--full]
+                                         layout -> Magic and KLayout DRC, netgen LVS, Magic RC
                                          extraction, then the block's benches on the extracted netlist
-    uxio doctor                          are the tools and the kit there?
+    uxio doctor                          are the tools, their versions and the kit there?
 
-Set `UXIO_JOBS=N` to bound the number of parallel ngspice processes (default: one per core).
+Set `UXIO_JOBS=N` to bound the number of parallel ngspice processes (default: one per CPU of
+the affinity mask).
 Configurations: `default`, `mcu-gpio` (3.6/1.8 V, 20 pF), `light-load` (5 pF) — see
 `src/uxio/configs.py`.
 
