@@ -154,7 +154,7 @@ def plots(res: dict, folder: Path) -> list[Path]:
     corners = list(dict.fromkeys(p["corner"] for p in pts))
     for t in sorted({p["temp_c"] for p in pts}):
         b.plot(corners, [max(p["i_ua"] for p in pts if p["corner"] == k and p["temp_c"] == t)
-                         for k in corners], "o-", label=f"{t:g} C")
+                         for k in corners], "o", label=f"{t:g} C")
     b.axhline(row("ctcomp_current").max, color="r", lw=1, label="limit")
     b.set_ylabel("supply current, worst over VDD (uA)")
     b.set_title("Current vs corner")

@@ -59,23 +59,27 @@ def mc_deck(cfg: Config, common: dict, runs: int, seed: int) -> str:
 
 
 def plots(res: dict, folder: Path) -> list[Path]:
+    """Delay against temperature, one line per corner and supply; Monte Carlo histogram."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     pts = [p for p in res["points"] if "corner" in p]
     mc = next(p for p in res["points"] if "mc_seed" in p)
-    fig, (a, b) = plt.subplots(1, 2, figsize=(10, 4.5))
-    x = range(len(pts))
-    a.plot(x, [p["tpd_r_ps"] for p in pts], "o-", label="rising")
-    a.plot(x, [p["tpd_f_ps"] for p in pts], "s-", label="falling")
-    a.set_xticks(list(x), [f"{p['corner']} {p['vdd_scale']:.1f}V {p['temp_c']:g}C" for p in pts],
-                 fontsize=6, rotation=90)
-    a.set_ylabel("delay (ps)")
-    a.legend()
+    fig, (a, b) = plt.subplots(1, 2, figsize=(11, 4.5))
+    for corner, scale in dict.fromkeys((p["corner"], p["vdd_scale"]) for p in pts):
+        line = sorted((p for p in pts if (p["corner"], p["vdd_scale"]) == (corner, scale)),
+                      key=lambda p: p["temp_c"])
+        t = [p["temp_c"] for p in line]
+        r = a.plot(t, [p["tpd_r_ps"] for p in line], "o-", ms=4, label=f"{corner} {scale:.2f} VDD")
+        a.plot(t, [p["tpd_f_ps"] for p in line], "s--", ms=4, color=r[0].get_color())
+    a.set_xlabel("temperature (C)")
+    a.set_ylabel("delay (ps): rising o-, falling s--")
+    a.legend(fontsize=6, ncol=2)
     a.set_title("Delay over PVT")
     b.hist(mc["mc_tpd_r_ps"], bins=15)
     b.set_xlabel("rising delay (ps)")
+    b.set_ylabel("runs")
     b.set_title(f"Monte Carlo tt_mm, seed {mc['mc_seed']}")
     fig.tight_layout()
     path = folder / "predriver_delay.png"

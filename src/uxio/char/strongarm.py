@@ -156,33 +156,42 @@ def offset_only(cfg: Config, form: str, build: Path, dut: StrongArm,
 
 
 def plots(res: dict, folder: Path) -> list[Path]:
-    """Offset histogram per Monte Carlo corner and decision delay over PVT."""
+    """Offset histograms, one panel per Monte Carlo corner (top); decision delay against
+    temperature, one line per corner and supply, one panel per overdrive (bottom)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     pts = [p for p in res["points"] if "corner" in p]
     off = next(p for p in res["points"] if "offset_mv" in p)
-    fig, (a, b) = plt.subplots(1, 2, figsize=(11, 4.5))
-    for corner, v in off["offset_mv"].items():
+    corners = list(off["offset_mv"])
+    ods = sorted({p["overdrive_mv"] for p in pts}, reverse=True)
+    cols = max(len(corners), len(ods))
+    fig = plt.figure(figsize=(3.2 * cols + 1, 7.5))
+    lim = max(abs(x) for v in off["offset_mv"].values() for x in v)
+    for i, corner in enumerate(corners):
+        a = fig.add_subplot(2, len(corners), i + 1)
         st = off["offset_stats"][corner]
-        a.hist(v, bins=20, alpha=0.5,
-               label=f"{corner}: mean {st['mean_mv']:.2f}, sigma {st['sigma_mv']:.2f} mV, "
-                     f"seeds {st['seeds']}")
-    a.set_xlabel("input offset (mV)")
-    a.set_title("Offset, fixed-seed Monte Carlo")
-    a.legend(fontsize=6)
-    for od in sorted({p["overdrive_mv"] for p in pts}, reverse=True):
+        a.hist(off["offset_mv"][corner], bins=20, range=(-lim, lim))
+        a.set_title(f"{corner}: {st['runs']} runs, seeds {st['seeds']}\n"
+                    f"mean {st['mean_mv']:.2f} mV, sigma {st['sigma_mv']:.2f} mV", fontsize=8)
+        a.set_xlabel("input offset (mV)")
+        if i == 0:
+            a.set_ylabel("runs")
+    for j, od in enumerate(ods):
+        b = fig.add_subplot(2, len(ods), len(ods) + j + 1)
         at = [p for p in pts if p["overdrive_mv"] == od]
-        b.plot(range(len(at)), [max(p["td_r_ns"], p["td_f_ns"]) for p in at], "o-",
-               label=f"{od:g} mV")
-    at = [p for p in pts if p["overdrive_mv"] == OD_SPEC_V * 1e3]
-    b.set_xticks(range(len(at)), [f"{p['corner']} {p['vdd_scale']:.1f}V {p['temp_c']:g}C"
-                                  for p in at], fontsize=6, rotation=90)
-    b.axhline(1.0, color="r", lw=0.8)
-    b.set_ylabel("clock to SR-latch output (ns)")
-    b.set_title("Decision delay over PVT")
-    b.legend()
+        for corner, scale in dict.fromkeys((p["corner"], p["vdd_scale"]) for p in at):
+            line = sorted((p for p in at if (p["corner"], p["vdd_scale"]) == (corner, scale)),
+                          key=lambda p: p["temp_c"])
+            b.plot([p["temp_c"] for p in line], [max(p["td_r_ns"], p["td_f_ns"]) for p in line],
+                   "o-", ms=4, label=f"{corner} {scale:.2f} VDD")
+        if od == OD_SPEC_V * 1e3:
+            b.axhline(1.0, color="r", lw=0.8, label="limit 1 ns")
+        b.set_xlabel("temperature (C)")
+        b.set_ylabel("clock to SR-latch output, worse edge (ns)")
+        b.set_title(f"Decision delay at {od:g} mV overdrive", fontsize=9)
+        b.legend(fontsize=6, ncol=2)
     fig.tight_layout()
     path = folder / "strongarm_offset_delay.png"
     fig.savefig(path, dpi=90)
