@@ -1,0 +1,16 @@
+"""Planted fault: the low timing shifter's series device (MS, gate = delayed D) shorted. D2 then
+rises with D itself: the pull-down legs turn on as the pull-up legs turn off, the non-overlap gap
+closes and the stage conducts from VDDIO to ground (shoot-through)."""
+from __future__ import annotations
+
+import dataclasses
+
+from uxio.circuit.core_driver import CoreDriver
+from uxio.faults.short import Shorted
+
+NAME = "timing_shifter_shorted"
+DEVICE = "MS"
+
+
+def shorted_series(core: CoreDriver) -> CoreDriver:
+    return dataclasses.replace(core, ts_low=Shorted(core.ts_low, DEVICE))
