@@ -6,11 +6,11 @@ from __future__ import annotations
 import dataclasses
 
 from uxio.circuit.core_driver import CoreDriver
-from uxio.faults.short import Shorted
+from uxio.faults.short import shorted
 
 NAME = "timing_shifter_shorted"
 DEVICE = "MS"
 
 
 def shorted_series(core: CoreDriver) -> CoreDriver:
-    return dataclasses.replace(core, ts_low=Shorted(core.ts_low, DEVICE))
+    return dataclasses.replace(core, ts_low=shorted(core.ts_low, DEVICE))
