@@ -86,3 +86,18 @@ def write_netlist(block: Block, folder: Path, name: str = "dut.spice") -> tuple[
 def worst(points: Iterable[dict], key: str, pick: Callable = max) -> dict:
     """The point where `key` is worst (max by default)."""
     return pick(points, key=lambda p: p[key])
+
+
+def plot_over_temperature(ax, pts: list[dict], value: Callable[[dict], float]) -> None:
+    """value against temperature, one line per (corner, supply): the colour names the corner,
+    the line style the supply, so only points of one corner and supply are joined."""
+    corners = list(dict.fromkeys(p["corner"] for p in pts))
+    scales = sorted({p["vdd_scale"] for p in pts})
+    styles = dict(zip(scales, ([":", "-", "--"] if len(scales) == 3 else ["-", "--", ":", "-."])))
+    for corner, scale in dict.fromkeys((p["corner"], p["vdd_scale"]) for p in pts):
+        line = sorted((p for p in pts if (p["corner"], p["vdd_scale"]) == (corner, scale)),
+                      key=lambda p: p["temp_c"])
+        ax.plot([p["temp_c"] for p in line], [value(p) for p in line], marker="o", ms=4,
+                ls=styles[scale], color=f"C{corners.index(corner)}",
+                label=f"{corner} {scale:.2f} VDD")
+    ax.set_xlabel("temperature (C)")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from uxio.circuit.cells import InverterChain
 from uxio.configs import Config
-from uxio.char._common import worst, write_netlist
+from uxio.char._common import plot_over_temperature, worst, write_netlist
 from uxio.sim.ngspice import Job, model_lib_line, render, run_jobs
 from uxio.sim.pvt import mc_runs, pvt_points
 from uxio.spec.results import Figure, Results
@@ -59,24 +59,20 @@ def mc_deck(cfg: Config, common: dict, runs: int, seed: int) -> str:
 
 
 def plots(res: dict, folder: Path) -> list[Path]:
-    """Delay against temperature, one line per corner and supply; Monte Carlo histogram."""
+    """Rising and falling delay against temperature, one line per corner and supply; Monte
+    Carlo histogram."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     pts = [p for p in res["points"] if "corner" in p]
     mc = next(p for p in res["points"] if "mc_seed" in p)
-    fig, (a, b) = plt.subplots(1, 2, figsize=(11, 4.5))
-    for corner, scale in dict.fromkeys((p["corner"], p["vdd_scale"]) for p in pts):
-        line = sorted((p for p in pts if (p["corner"], p["vdd_scale"]) == (corner, scale)),
-                      key=lambda p: p["temp_c"])
-        t = [p["temp_c"] for p in line]
-        r = a.plot(t, [p["tpd_r_ps"] for p in line], "o-", ms=4, label=f"{corner} {scale:.2f} VDD")
-        a.plot(t, [p["tpd_f_ps"] for p in line], "s--", ms=4, color=r[0].get_color())
-    a.set_xlabel("temperature (C)")
-    a.set_ylabel("delay (ps): rising o-, falling s--")
-    a.legend(fontsize=6, ncol=2)
-    a.set_title("Delay over PVT")
+    fig, (a, r, b) = plt.subplots(1, 3, figsize=(15, 4.8))
+    for ax, key, what in ((a, "tpd_r_ps", "rising"), (r, "tpd_f_ps", "falling")):
+        plot_over_temperature(ax, pts, lambda p: p[key])
+        ax.set_ylabel(f"{what} delay (ps)")
+        ax.set_title(f"Delay over PVT, {what} output")
+        ax.legend(fontsize=6, ncol=2)
     b.hist(mc["mc_tpd_r_ps"], bins=15)
     b.set_xlabel("rising delay (ps)")
     b.set_ylabel("runs")

@@ -13,7 +13,7 @@ import statistics
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from uxio.char._common import write_netlist
+from uxio.char._common import plot_over_temperature, write_netlist
 from uxio.circuit.strongarm import StrongArm
 from uxio.configs import Config
 from uxio.hand import strongarm as hand
@@ -181,14 +181,9 @@ def plots(res: dict, folder: Path) -> list[Path]:
     for j, od in enumerate(ods):
         b = fig.add_subplot(2, len(ods), len(ods) + j + 1)
         at = [p for p in pts if p["overdrive_mv"] == od]
-        for corner, scale in dict.fromkeys((p["corner"], p["vdd_scale"]) for p in at):
-            line = sorted((p for p in at if (p["corner"], p["vdd_scale"]) == (corner, scale)),
-                          key=lambda p: p["temp_c"])
-            b.plot([p["temp_c"] for p in line], [max(p["td_r_ns"], p["td_f_ns"]) for p in line],
-                   "o-", ms=4, label=f"{corner} {scale:.2f} VDD")
+        plot_over_temperature(b, at, lambda p: max(p["td_r_ns"], p["td_f_ns"]))
         if od == OD_SPEC_V * 1e3:
             b.axhline(1.0, color="r", lw=0.8, label="limit 1 ns")
-        b.set_xlabel("temperature (C)")
         b.set_ylabel("clock to SR-latch output, worse edge (ns)")
         b.set_title(f"Decision delay at {od:g} mV overdrive", fontsize=9)
         b.legend(fontsize=6, ncol=2)
