@@ -157,37 +157,42 @@ def offset_only(cfg: Config, form: str, build: Path, dut: StrongArm,
 
 def plots(res: dict, folder: Path) -> list[Path]:
     """Offset histograms, one panel per Monte Carlo corner (top); decision delay against
-    temperature, one line per corner and supply, one panel per overdrive (bottom)."""
+    temperature, one line per corner and supply, one panel per overdrive and netlist (bottom)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     pts = [p for p in res["points"] if "corner" in p]
+    ext = [p for p in res.get("extracted_points", []) if "corner" in p]
     off = next(p for p in res["points"] if "offset_mv" in p)
     corners = list(off["offset_mv"])
     ods = sorted({p["overdrive_mv"] for p in pts}, reverse=True)
-    cols = max(len(corners), len(ods))
-    fig = plt.figure(figsize=(3.2 * cols + 1, 7.5))
+    panels = [(od, "schematic", pts) for od in ods] + [(od, "extracted", ext) for od in ods if ext]
+    cols = max(len(corners), len(panels))
+    fig = plt.figure(figsize=(3.2 * cols + 1, 8), layout="constrained")
+    top, bottom = fig.subfigures(2, 1)
     lim = max(abs(x) for v in off["offset_mv"].values() for x in v)
-    for i, corner in enumerate(corners):
-        a = fig.add_subplot(2, len(corners), i + 1)
+    for i, (a, corner) in enumerate(zip(top.subplots(1, len(corners), squeeze=False)[0], corners)):
         st = off["offset_stats"][corner]
         a.hist(off["offset_mv"][corner], bins=20, range=(-lim, lim))
-        a.set_title(f"{corner}: {st['runs']} runs, seeds {st['seeds']}\n"
+        a.set_title(f"schematic {corner}: {st['runs']} runs, seeds {st['seeds']}\n"
                     f"mean {st['mean_mv']:.2f} mV, sigma {st['sigma_mv']:.2f} mV", fontsize=8)
         a.set_xlabel("input offset (mV)")
         if i == 0:
             a.set_ylabel("runs")
-    for j, od in enumerate(ods):
-        b = fig.add_subplot(2, len(ods), len(ods) + j + 1)
-        at = [p for p in pts if p["overdrive_mv"] == od]
-        plot_over_temperature(b, at, lambda p: max(p["td_r_ns"], p["td_f_ns"]))
+    for b, (od, net, at) in zip(bottom.subplots(1, len(panels), squeeze=False)[0], panels):
+        at = [p for p in at if p["overdrive_mv"] == od]
+        # A point that never decided (or whose flip-flop missed it) has no delay to draw.
+        bad = [p for p in at if not (p["decided"] and p["ff_ok"])]
+        plot_over_temperature(b, [p for p in at if p not in bad],
+                              lambda p: max(p["td_r_ns"], p["td_f_ns"]))
         if od == OD_SPEC_V * 1e3:
             b.axhline(1.0, color="r", lw=0.8, label="limit 1 ns")
         b.set_ylabel("clock to SR-latch output, worse edge (ns)")
-        b.set_title(f"Decision delay at {od:g} mV overdrive", fontsize=9)
+        b.set_title(f"Decision delay at {od:g} mV overdrive, {net}"
+                    + (f"\n{len(bad)} of {len(at)} points undecided or not captured, not drawn"
+                       if bad else ""), fontsize=9)
         b.legend(fontsize=6, ncol=2)
-    fig.tight_layout()
     path = folder / "strongarm_offset_delay.png"
     fig.savefig(path, dpi=90)
     plt.close(fig)
