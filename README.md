@@ -37,7 +37,8 @@ signs off every laid-out block on its extracted netlist in the full form (`uxio 
 results already in `build/`). A datasheet shows per spec row the schematic and the extracted
 figure ("not extracted" until the sign-off ran), the margin at the worst point, the brief's
 sentence once per table, the plots, and links the raw points, Monte Carlo draws and hand
-estimates as CSV files beside it.
+estimates as CSV files beside it. Measured under `taskset -c 0,1`: the StrongARM's full form takes
+19 min on the schematic and 44 min more on its whole RC netlist.
 
 Long runs print a line when each point starts and ends (n of N) and, every minute, which points
 are still running and for how long. ngspice runs one process per CPU of the affinity mask
