@@ -5,7 +5,7 @@ Ports (the contract with the core side; every level below is in 3.6 V mode unles
   pad    the pad (20 pF load outside).
   vd     the p-side mid rail from VddioDetector: VDDIO/2 (1.8 V) in 3.6 V mode, 0 in 1.8 V mode.
          MP2's gate; the on-level of gp_*; the pre-driver 1 / level shifter low rail.
-  vdn    the n-side mid rail from VddioDetector: = vd in 3.6 V mode, = VDDIO in 1.8 V mode.
+  vdn    MN3's gate level while the pad is low: = vd in 3.6 V mode, VDD_int in 1.8 V mode.
   vbh    n-side high bias, about VDDIO - 0.8 V in 3.6 V mode, = VDDIO in 1.8 V mode.
   vbl    p-side low bias, about 1.0 V in 3.6 V mode, 0 in 1.8 V mode.
          (vdn, vbh, vbl come from VddioDetector too: the top block only wires them through.)
@@ -22,11 +22,13 @@ source up while 20 mA flow. With three, each node has a window of about a volt:
   pull-down  pad - MN3 (gate g3n) - m2n - MN2 (gate VDD_int) - m1n - MN1a|b|c - 0
   pull-up    pad - MP3 (gate g3p) - m2p - MP2 (gate VD) - m1p - MP1a|b|c - VDDIO
 MN3 and MP3 are source followers with tracking gates: g3n = vbh while the pad is high (switched in
-by MTNH, gated by m2p) and vdn while it is low (MTNL, gated by the pad); g3p = vd while the pad is
-high (MTPH, gated by the pad) and vbl while it is low (MTPL, gated by m2n). So when the bottom
+by MTNH, gated by m2p) and vdn while it is low (MTNL, gated by the pad); g3p = vd while the pad
+is high (MTPH, gated by the pad) and vbl while it is low (MTPL, gated by m2n). So when the bottom
 device turns on, the upper mid node sits one gate-source drop below (above) its bias and the three
 devices share the pad voltage; when a gate has to move, the pad has already gone where it needs.
-Hold capacitors (cap_mim_m3_1 to vss) keep g3n/g3p against the Miller kick of the big followers.
+Each tracking gate sits on a capacitive divider from the pad (track cap to the pad, hold cap to
+vss): it follows the pad by about a third, with its charge from the pad, and the divider holds it
+against the Miller kick of the big follower; the switches only trim its levels.
 MN3 and the n-type switches sit in isolated p-wells (deep n-well on VDDIO) tied to their sources;
 MP3 sits in the floating n-well (FloatingNwell, MP16..MP18). MP2's well is VDDIO, MN2's is vss.
 In 1.8 V mode every bias collapses onto a rail (g3n = VDDIO, g3p = 0): a plain stack.
@@ -41,7 +43,7 @@ from typing import ClassVar
 
 from uxio.circuit.block import Block, Instance, wire
 from uxio.circuit.floating_nwell import SD_UM, FloatingNwell
-from uxio.kit.devices import CapMimM3, Mosfet, require
+from uxio.kit.devices import CapMimM3, Mosfet, ResXhighPo, require
 
 FINGER_UM = 5.0  # finger width of the wide devices
 NF_MAX = 40       # fingers per multiplier unit (a laid-out row)
@@ -55,6 +57,15 @@ def mos(flavour: str, w_um: float, l_um: float = 0.15) -> Mosfet:
     nf = math.ceil(fingers / mult)
     wf = round(w_um / (nf * mult) / 0.005) * 0.005
     return Mosfet(flavour, round(wf * nf, 4), l_um, nf, mult, sd_um=SD_UM)
+
+
+def _caps(name: str, c: tuple[float, int], a: str, b: str) -> list[Instance]:
+    return [wire(CapMimM3(c[0], c[0], c[1]), name, a, b)] if c[1] else []
+
+
+def res(kohm: float) -> ResXhighPo:
+    """A res_xhigh_po_0p35 of about kohm at tt (7.37 kohm per um of length)."""
+    return ResXhighPo(0.35, round(kohm / 7.37, 2))
 
 
 @dataclass(frozen=True)
@@ -74,9 +85,16 @@ class OutputStage(Block):
     w_tnh_um: float = 40.0
     w_tph_um: float = 40.0
     w_tpl_um: float = 80.0
-    # hold capacitors: side (um) and number of square cap_mim_m3_1 plates
-    c_hold_n: tuple[float, int] = (22.0, 1)
+    l_trim_um: float = 0.5   # MTNH, MTPL: weak trims (the gates follow the pad by their own C)
+    r_keep_kohm: float = 300.0  # keeps g3p at vbl in receive with the pad low (MTPL may not)
+    # g3 capacitors, (side um, square cap_mim_m3_1 plates): a track cap from the pad and a hold
+    # cap to vss divide the pad swing onto the gate (ratio ~0.3, about the 1.1 V the gate must
+    # move), so the gate follows the pad with its charge from the pad, not from the bias rails,
+    # and a Miller kick from the stack node is divided down. The switches only trim the levels.
+    c_track_p: tuple[float, int] = (30.0, 1)
     c_hold_p: tuple[float, int] = (30.0, 2)
+    c_track_n: tuple[float, int] = (20.0, 1)
+    c_hold_n: tuple[float, int] = (28.0, 1)
     nwell: FloatingNwell = field(default_factory=FloatingNwell)
 
     ports: ClassVar[tuple[str, ...]] = ("vddio", "vddi", "vss", "pad", "vd", "vdn", "vbh", "vbl",
@@ -87,10 +105,10 @@ class OutputStage(Block):
                   "wp3_um", "w_tnl_um", "w_tnh_um", "w_tph_um", "w_tpl_um"):
             require(0.42 <= getattr(self, f) <= 3000.0, self, f, getattr(self, f),
                     "must be in 0.42..3000 um")
-        for f in ("c_hold_n", "c_hold_p"):
+        for f in ("c_track_p", "c_hold_p", "c_track_n", "c_hold_n"):
             side, n = getattr(self, f)
-            require(isinstance(n, int) and 1 <= n <= 8, self, f, getattr(self, f),
-                    "needs 1..8 plates")
+            require(isinstance(n, int) and 0 <= n <= 8, self, f, getattr(self, f),
+                    "needs 0..8 plates")
         self.instances()
 
     @property
@@ -99,7 +117,6 @@ class OutputStage(Block):
 
     def instances(self) -> list[Instance]:
         n, nh, p = "nfet_01v8", "pfet_01v8_hvt", "pfet_01v8"
-        cn, cp = self.c_hold_n, self.c_hold_p
         return [
             # pull-down stack
             wire(mos(n, self.wn1a_um), "MN1a", "m1n", "gn_a", "vss", "vss"),
@@ -109,8 +126,9 @@ class OutputStage(Block):
             wire(mos(n, self.wn3_um), "MN3", "pad", "g3n", "m2n", "m2n"),
             # g3n tracker: vdn while the pad is low, vbh while the upper p-node (pad) is high
             wire(mos(p, self.w_tnl_um), "MTNL", "vdn", "pad", "g3n", "g3n"),
-            wire(mos(n, self.w_tnh_um), "MTNH", "vbh", "m2p", "g3n", "g3n"),
-            wire(CapMimM3(cn[0], cn[0], cn[1]), "CHN", "g3n", "vss"),
+            wire(mos(n, self.w_tnh_um, self.l_trim_um), "MTNH", "vbh", "m1p", "g3n", "g3n"),
+            *_caps("CTN", self.c_track_n, "pad", "g3n"),
+            *_caps("CHN", self.c_hold_n, "g3n", "vss"),
             # pull-up stack
             wire(mos(nh, self.wp1a_um), "MP1a", "m1p", "gp_a", "vddio", "vddio"),
             wire(mos(nh, self.wp1leg_um), "MP1b", "m1p", "gp_b", "vddio", "vddio"),
@@ -120,6 +138,13 @@ class OutputStage(Block):
             wire(self.nwell, "XNW", "pad", "m2p", "g3p", "nwf"),
             # g3p tracker: vd while the pad is high, vbl while the lower n-node (pad) is low
             wire(mos(n, self.w_tph_um), "MTPH", "vd", "pad", "g3p", "g3p"),
-            wire(mos(p, self.w_tpl_um), "MTPL", "vbl", "m2n", "g3p", "vd"),
-            wire(CapMimM3(cp[0], cp[0], cp[1]), "CHP", "g3p", "vss"),
+            wire(mos("pfet_01v8_lvt", self.w_tpl_um, max(self.l_trim_um, 0.35)), "MTPL", "vbl",
+                 "m1n", "g3p", "vd"),
+            *_caps("CTP", self.c_track_p, "pad", "g3p"),
+            *_caps("CHP", self.c_hold_p, "g3p", "vss"),
+            wire(res(self.r_keep_kohm), "RKP", "g3p", "vbl", "vss"),
+            # m2p may leak down towards a low pad in receive: MKP (body on vss, so its threshold
+            # rises with m2p) feeds it from VD only below about 1 V, where MP3 is still off
+            wire(Mosfet(n, 1.0, 1.0, sd_um=SD_UM), "MKP", "vd", "vd", "m2p", "vss"),
+
         ]

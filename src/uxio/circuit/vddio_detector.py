@@ -1,13 +1,16 @@
 """VDDIO detector (Wang 2023 section 3.2) and the pad side's bias rails, with CVD on VD.
 
 Outputs (levels in 3.6 V mode / 1.8 V mode):
-  vd    VDDIO/2 = 1.8 V / 0.   A resistor-diode string VDDIO - R - MND - m - MPD - R - 0 sets
-        m = VDDIO/2 plus half the n/p diode mismatch; the class-AB followers MNO (sources) and MPO
-        (sinks) copy it at equal current density. VD is VDDIO/2, not VDD_int: the high domain then
+  vd    VDDIO/2 = 1.8 V / 0.   A resistor-diode string VDDIO - R - MND - m - MPD - R - 0 biases
+        the class-AB followers MNO (sources) and MPO (sinks), which copy m at equal current
+        density; a stiffer divider RD1/RD2 pins m to VDDIO/2 (the string's n/p diode mismatch
+        alone would move it by half their difference, 0.2 V measured). VD is VDDIO/2, not VDD_int: the high domain then
         swings 1.8 V at VDDIO 3.6 V whatever VDD_int does (1.62..1.98 V), which is the margin.
-  vdn   = vd / VDD_int: the n-side mid rail (MN3's gate while the pad is low).
-  vbh   VDDIO - 0.8 V / VDDIO: nfet follower MNBH from a string tap above MND.
-  vbl   about 1.0 V / 0: pfet follower MPBL from a tap below MPD.
+  vdn   = vd / VDD_int: the level MN3's gate takes while the pad is low.
+  vbh   VD + Vgs ~ 2.6..2.9 V / VDDIO: two nfet diodes stacked on VD, then a follower.
+  vbl   Vgs of a low-threshold nfet diode, ~0.5 V / 0: it sinks MP3's gate charge to vss.
+        vbh tracks the nfet, so MN3's source sits near VD at the peak current at every corner;
+        vbl is low enough that MP3's source stays below 1.9 V at the slowest pfet.
 The mode is read from a second divider (0.4 VDDIO) by a skewed core inverter: m18 (core level)
 is high in 1.8 V mode. In 1.8 V mode VD, vbl and the n-follower's gate are pulled to 0, and vbh
 is switched to VDDIO by MPBH1 whose gate h is VDDIO in 3.6 V mode (resistor RH to VDDIO) and
@@ -24,28 +27,29 @@ from typing import ClassVar
 
 from uxio.circuit.block import Block, Instance, wire
 from uxio.circuit.cells import Inverter
-from uxio.circuit.output_stage import mos
-from uxio.kit.devices import CapMimM3, ResXhighPo, require
-
-R_W_UM = 0.35  # res_xhigh_po width: about 2.6 kohm/square (0.35 um x 100 um = 737 kohm at tt)
-
-
-def res(kohm: float) -> ResXhighPo:
-    """A res_xhigh_po_0p35 of about kohm at tt (length from 7.37 kohm/um)."""
-    return ResXhighPo(R_W_UM, round(kohm / 7.37, 2))
+from uxio.circuit.output_stage import mos, res
+from uxio.kit.devices import CapMimM3, require
 
 
 @dataclass(frozen=True)
 class VddioDetector(Block):
     r_string_kohm: float = 300.0   # each half of the VD string
-    tap_bh: float = 0.23           # share of the upper half between VDDIO and the vbh tap
-    tap_bl: float = 0.35           # share of the lower half between the vbl tap and 0
-    w_diode_um: float = 2.0        # MND, MPD (L = l_bias_um)
-    w_follow_um: float = 20.0      # MNO, MPO
+    r_div_kohm: float = 50.0       # upper half of the divider that pins the string's middle
+    div_ratio: float = 0.96        # lower / upper half: trims out the n/p diode mismatch at tt
+    w_diode_um: float = 5.0        # MND, MPD (L = l_bias_um), one finger each
+    w_follow_um: float = 100.0     # MNO, MPO: quiescent = (w_follow / w_diode) x string current
     l_bias_um: float = 0.5
-    w_bh_um: float = 20.0          # vbh follower
-    w_bl_um: float = 20.0          # vbl follower
-    r_load_kohm: float = 200.0     # follower loads vbh -> vd and vd -> vbl
+    # vbh = VD + Vgs and vbl = VD - Vsg of reference diodes at about the stage followers' peak
+    # current density, so that MN3's and MP3's sources sit near VD at the peak edge current at
+    # every corner (a slow device has a larger gate drop and gets a larger gate bias)
+    w_ref_um: float = 1.0
+    r_ref_kohm: float = 40.0       # feeds of the reference diode stacks
+    w_bh_um: float = 20.0          # vbh follower (sources MN3's gate charge)
+    w_bl_um: float = 40.0          # vbl diode (nfet_01v8_lvt)
+    w_dn_um: float = 200.0         # vd -> vdn pass in 3.6 V mode
+    r_load_kohm: float = 50.0      # follower loads vbh -> vd and vd -> vbl: ~20 uA, so the
+                                   # followers run near the reference diodes' density
+    c_rails: tuple[int, int] = (2, 2)   # 30x30 um MiM plates on vbh, vbl
     r_mode_kohm: float = 500.0     # each mode divider / RH
     n_cvd: int = 16                # CVD plates
     cvd_side_um: float = 30.0
@@ -55,8 +59,7 @@ class VddioDetector(Block):
     def __post_init__(self) -> None:
         require(50.0 <= self.r_string_kohm <= 3000.0, self, "r_string_kohm", self.r_string_kohm,
                 "must be in 50..3000 kohm")
-        for f in ("tap_bh", "tap_bl"):
-            require(0.05 <= getattr(self, f) <= 0.95, self, f, getattr(self, f), "must be in 0.05..0.95")
+        require(0.8 <= self.div_ratio <= 1.2, self, "div_ratio", self.div_ratio, "must be in 0.8..1.2")
         require(isinstance(self.n_cvd, int) and 0 <= self.n_cvd <= 64, self, "n_cvd", self.n_cvd,
                 "must be an integer in 0..64 (0 = CVD deleted)")
         self.instances()
@@ -70,26 +73,34 @@ class VddioDetector(Block):
         rs = self.r_string_kohm
         out = [
             # VD string and class-AB follower
-            wire(res(rs * self.tap_bh), "RS1", "vddio", "tbh", "vss"),
-            wire(res(rs * (1 - self.tap_bh)), "RS2", "tbh", "sa", "vss"),
+            wire(res(rs), "RS1", "vddio", "sa", "vss"),
             wire(mos(n, self.w_diode_um, l), "MND", "sa", "sa", "sm", "sm"),
             wire(mos(p, self.w_diode_um, l), "MPD", "sb", "sb", "sm", "sm"),
-            wire(res(rs * (1 - self.tap_bl)), "RS3", "sb", "tbl", "vss"),
-            wire(res(rs * self.tap_bl), "RS4", "tbl", "vss", "vss"),
+            wire(res(self.r_div_kohm), "RD1", "vddio", "sm", "vss"),
+            wire(res(self.r_div_kohm * self.div_ratio), "RD2", "sm", "vss", "vss"),
+            wire(res(rs), "RS2", "sb", "vss", "vss"),
             wire(mos(n, self.w_follow_um, l), "MNO", "vddio", "sa", "vd", "vd"),
             wire(mos(p, self.w_follow_um, l), "MPO", "vss", "sb", "vd", "vd"),
-            # vbh, vbl followers with their loads
-            wire(mos(n, self.w_bh_um, l), "MNBH", "vddio", "tbh", "vbh", "vbh"),
+            # vbh: two nfet diodes on VD, fed from VDDIO, then an nfet follower (-1 Vgs)
+            wire(res(self.r_ref_kohm), "RBR", "vddio", "tbh", "vss"),
+            wire(mos(n, self.w_ref_um), "MNR2", "tbh", "tbh", "tbm", "tbm"),
+            wire(mos(n, self.w_ref_um), "MNR1", "tbm", "tbm", "vd", "vd"),
+            wire(mos(n, self.w_bh_um), "MNBH", "vddio", "tbh", "vbh", "vbh"),
             wire(res(self.r_load_kohm), "RBH", "vbh", "vd", "vss"),
-            wire(mos(p, self.w_bl_um, l), "MPBL", "vss", "tbl", "vbl", "vd"),
-            wire(res(self.r_load_kohm), "RBL", "vd", "vbl", "vss"),
-            # mode: 0.4 VDDIO into a core inverter with a strong pull-up (trip ~1.05 V)
+            # vbl: a low-threshold nfet diode to 0 fed from VD: it sinks whatever MP3's gate
+            # returns at each fall straight to vss, never into VD
+            wire(res(self.r_ref_kohm), "RLR", "vd", "vbl", "vss"),
+            wire(mos("nfet_01v8_lvt", self.w_bl_um), "MNRL", "vbl", "vbl", "vss", "vss"),
+            # mode: 0.4 VDDIO into a core inverter with a strong pull-up (trip ~1.05 V), then
+            # two stiff inverters for m36 and m18 (they gate devices whose drains move)
             wire(res(self.r_mode_kohm * 1.5), "RM1", "vddio", "tm", "vss"),
             wire(res(self.r_mode_kohm), "RM2", "tm", "vss", "vss"),
-            wire(Inverter(0.42, 4.2, 0.15), "IM1", "tm", "m18", "vddi", "vss"),
-            wire(Inverter(0.42, 0.84, 0.15), "IM2", "m18", "m36", "vddi", "vss"),
-            # vdn: vd in 3.6 V mode, VDD_int in 1.8 V mode
-            wire(mos(p, 10.0), "MPDN1", "vdn", "m18", "vd", "vdn"),
+            wire(Inverter(0.42, 4.2, 0.15), "IM1", "tm", "m18r", "vddi", "vss"),
+            wire(Inverter(2.0, 4.0, 0.15), "IM2", "m18r", "m36", "vddi", "vss"),
+            wire(Inverter(2.0, 4.0, 0.15), "IM3", "m36", "m18", "vddi", "vss"),
+            # vdn: VD through a wide pass in 3.6 V mode (MN3's gate charge lands on CVD, a
+            # fraction of the pull-up's), VDD_int in 1.8 V mode
+            wire(mos(p, self.w_dn_um), "MPDN1", "vdn", "m18", "vd", "vdn"),
             wire(mos(p, 10.0), "MPDN2", "vdn", "m36", "vddi", "vdn"),
             # 1.8 V mode: VD, vbl and the n-follower's gate to 0; vbh to VDDIO
             wire(mos(n, 10.0), "MNVD0", "vd", "m18", "vss", "vss"),
@@ -97,11 +108,14 @@ class VddioDetector(Block):
             wire(mos(n, 2.0), "MNSA1", "sa", "vdn", "sa1", "vss"),
             wire(mos(n, 2.0), "MNSA0", "sa1", "m18", "vss", "vss"),
             wire(res(self.r_mode_kohm), "RH", "vddio", "h", "vss"),
-            wire(mos(n, 1.0), "MNH2", "h", "tbh", "h2", "h2"),
+            wire(mos(n, 1.0), "MNH2", "h", "tbm", "h2", "h2"),
             wire(mos(n, 1.0), "MNH1", "h2", "vdn", "h1", "vss"),
             wire(mos(n, 1.0), "MNH0", "h1", "m18", "vss", "vss"),
             wire(mos(p, 10.0), "MPBH1", "vbh", "h", "vddio", "vddio"),
         ]
+        for net, k in zip(("vbh", "vbl"), self.c_rails):
+            if k:
+                out.append(wire(CapMimM3(30.0, 30.0, k), f"C{net.upper()}", net, "vss"))
         if self.n_cvd:
             s = self.cvd_side_um
             out.append(wire(CapMimM3(s, s, self.n_cvd), "CVD", "vd", "vss"))
