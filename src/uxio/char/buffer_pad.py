@@ -8,14 +8,16 @@ devices so VD takes the real gate charge) are here too, for developing the pad s
 """
 from __future__ import annotations
 
-import random
 from dataclasses import dataclass
-from typing import Iterable, Mapping, Sequence
+from pathlib import Path
+from typing import ClassVar, Iterable, Mapping, Sequence
 
 from uxio.circuit.block import Block, wire
 from uxio.circuit.output_stage import OutputStage
 from uxio.circuit.vddio_detector import VddioDetector
+from uxio.char._common import write_netlist
 from uxio.kit.devices import Mosfet, require
+from uxio.sim.ngspice import Job, model_lib_line, render, run_jobs
 
 OXIDE_PAIRS = ("GS", "GD", "GB", "DS")
 JUNCTION_PAIRS = ("DB", "SB")
@@ -83,36 +85,45 @@ def _v(node: str) -> str:
     return "0" if node == "0" else f"v({node})"
 
 
-def measure_lines(pairs: Sequence[Pair], t_from_s: float) -> tuple[str, list[tuple[str, str]]]:
-    """ngspice control lines that print, per distinct node pair, the largest |V| from t_from_s on
-    and the first time it came within 0.1 % of it: '@@ k K v V t T'. (Before t_from_s the
-    supplies power up from 0, which is not the row.) Returns the text and the node pairs."""
+def measure_lines(pairs: Sequence[Pair],
+                  windows: Sequence[tuple[float, float]]) -> tuple[str, list[tuple[str, str]]]:
+    """ngspice control lines that print, per window w and distinct node pair k, the largest |V|
+    in the window and the first time it came within 0.1 % of it: '@@ w W k K v V t T'.
+    Returns the text and the node pairs (index k)."""
     uniq = sorted({tuple(sorted((p.a, p.b))) for p in pairs if p.a != p.b})
     lines = []
     for k, (a, b) in enumerate(uniq):
-        expr = f"abs({_v(a)} - {_v(b)})" if a != "0" and b != "0" else f"abs({_v(a if a != '0' else b)})"
-        lines += [f"let dd = {expr}",
-                  f"meas tran mx max dd from={t_from_s:.6g}",
-                  "let th = 0.999 * mx",
-                  f"meas tran tk when dd=$&th td={t_from_s:.6g} cross=1",
-                  f'echo "@@ k {k} v $&mx t $&tk"']
+        expr = (f"abs({_v(a)} - {_v(b)})" if a != "0" and b != "0"
+                else f"abs({_v(a if a != '0' else b)})")
+        lines.append(f"let dd = {expr}")
+        for w, (t0, t1) in enumerate(windows):
+            lines += [f"meas tran mx max dd from={t0:.6g} to={t1:.6g}",
+                      "let th = 0.999 * mx",
+                      f"meas tran tk when dd=$&th td={t0:.6g} cross=1",
+                      f'echo "@@ w {w} k {k} v $&mx t $&tk"']
     return "\n".join(lines), uniq
 
 
-def worst_pairs(pairs: Sequence[Pair], uniq: Sequence[tuple[str, str]],
-                recs: Sequence[dict]) -> list[dict]:
-    """Each watched pair with its measured maximum and time, worst first."""
-    by = {uniq[int(r["k"])]: r for r in recs}
+def worst_pairs(pairs: Sequence[Pair], uniq: Sequence[tuple[str, str]], recs: Sequence[dict],
+                window: int = 0) -> list[dict]:
+    """Each watched pair with its maximum and time in one window, worst first."""
+    by = {uniq[int(r["k"])]: r for r in recs if int(r["w"]) == window}
     rows = []
     for p in pairs:
-        if p.a == p.b:
-            v, t = 0.0, 0.0
-        else:
-            r = by[tuple(sorted((p.a, p.b)))]
-            v, t = r["v"], r["t"]
-        rows.append({"device": p.device, "pair": p.pair, "class": p.cls, "v": v, "t_s": t,
-                     "model": "", "a": p.a, "b": p.b})
+        r = by.get(tuple(sorted((p.a, p.b))), {"v": 0.0, "t": 0.0})
+        rows.append({"device": p.device, "pair": p.pair, "class": p.cls, "v": r["v"],
+                     "t_s": r["t"]})
     return sorted(rows, key=lambda r: -r["v"])
+
+
+def vd_spike_lines(vd: str, settle: tuple[float, float], window: tuple[float, float]) -> str:
+    """VD's settled value (mean over `settle`) and its extremes over `window`:
+    '@@ vd0 V vdmax V vdmin V'."""
+    return "\n".join([
+        f"meas tran vd0 avg v({vd}) from={settle[0]:.6g} to={settle[1]:.6g}",
+        f"meas tran vdmax max v({vd}) from={window[0]:.6g} to={window[1]:.6g}",
+        f"meas tran vdmin min v({vd}) from={window[0]:.6g} to={window[1]:.6g}",
+        'echo "@@ vd0 $&vd0 vdmax $&vdmax vdmin $&vdmin"'])
 
 
 # --- stimulus ------------------------------------------------------------------------------------
@@ -150,26 +161,28 @@ def gate_waves(bits: Sequence[int], oe: Sequence[int], ui_s: float, t0_s: float,
 # --- stage-level harness (the pad side alone, driven by bench drivers) ----------------------------
 @dataclass(frozen=True)
 class PadSide(Block):
-    """The pad side as the Buffer wires it: detector rails into the output stage."""
+    """The pad side as the Buffer wires it: the detector's rails into the output stage."""
 
     stage: OutputStage = OutputStage()
     detector: VddioDetector = VddioDetector()
 
-    ports = ("vddio", "vddi", "vss", "pad", "vd", "gp_a", "gp_b", "gp_c", "gn_a", "gn_b", "gn_c")
+    ports: ClassVar[tuple[str, ...]] = ("vddio", "vddi", "vss", "pad", "vd", "gp_a", "gp_b",
+                                        "gp_c", "gn_a", "gn_b", "gn_c")
 
     @property
     def cell_name(self) -> str:
         return "pad_side"
 
     def instances(self) -> list:
-        return [wire(self.detector, "XDET", "vddio", "vddi", "vss", "vd", "vdn", "vbh", "vbl"),
-                wire(self.stage, "XST", "vddio", "vddi", "vss", "pad", "vd", "vdn", "vbh", "vbl",
-                     "gp_a", "gp_b", "gp_c", "gn_a", "gn_b", "gn_c")]
+        return [wire(self.detector, "XDET", "vddio", "vddi", "vss", "vd", "vdg", "vdp", "vdn",
+                     "vbh", "vbl"),
+                wire(self.stage, "XST", "vddio", "vddi", "vss", "pad", "vd", "vdg", "vdp", "vdn",
+                     "vbh", "vbl", "gp_a", "gp_b", "gp_c", "gn_a", "gn_b", "gn_c")]
 
 
 HARNESS_SUBCKTS = """\
 * bench drivers: two-inverter chains of kit devices, the high one between VD and VDDIO (bench
-* only; the Buffer has its own pre-drivers). Input is the inverse of the wanted output.
+* only; the Buffer has its own pre-drivers). The input has the polarity of the output.
 .subckt hinv a y vh vl
 XP1 b a vh vh sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
 XN1 b a vl vl sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
@@ -177,96 +190,209 @@ XP2 y b vh vh sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
 XN2 y b vl vl sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
 .ends hinv
 .subckt linv a y vh vl
-XP1 b a vh vh sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
-XN1 b a vl vl sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-XP2 y b vh vh sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
-XN2 y b vl vl sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
+XP1 b a vh vh sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
+XN1 b a vl vl sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
+XP2 y b vh vh sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
+XN2 y b vl vl sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 .ends linv
 .model swext sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
 """
 
-
-POWER_UP_S = 2e-6     # supplies ramp from 0 in 0.5 us, then the bias rails settle
+POWER_UP_S = 2e-6     # supplies rise from 0 in 0.5 us, then the bias rails settle
+MODE_LO_V = 1.8       # the 1.8 V mode's VDDIO in the mode ramps
 
 
 @dataclass(frozen=True)
-class Sequence_:
-    """The overstress transient: times (s) of its phases, built from a bit list."""
-
-    vddio_v: float
+class PadPoint:
+    corner: str
     vddi_v: float
+    temp_c: float
+    vddio_v: float = 3.6
+
+    @property
+    def label(self) -> str:
+        return f"{self.corner}/{self.vddi_v:.2f}V/{self.temp_c:g}C/VDDIO{self.vddio_v:g}"
+
+    def as_dict(self) -> dict:
+        return {"corner": self.corner, "vddi_v": self.vddi_v, "temp_c": self.temp_c,
+                "vddio_v": self.vddio_v}
+
+
+def points(cfg, form: str, vddio_v: float = 3.6) -> list[PadPoint]:
+    """Short: tt, and the two extremes the hand analysis names for the stack windows: slow
+    pfets cold at low VDD_int (largest gate drops at the peak current, pull-up legs all on) and
+    fast hot at high VDD_int (leakage lifts the off stack's nodes, fastest edges). Full: every
+    corner x VDD_int 1.62/1.8/1.98 x temperature."""
+    lo, hi = cfg.vdd_int_v * (1 - cfg.vdd_tol), cfg.vdd_int_v * (1 + cfg.vdd_tol)
+    if form == "short":
+        return [PadPoint("tt", cfg.vdd_int_v, 27.0, vddio_v),
+                PadPoint("ss", lo, min(cfg.temps_c), vddio_v),
+                PadPoint("ff", hi, max(cfg.temps_c), vddio_v)]
+    return [PadPoint(c, v, t, vddio_v) for c in cfg.corners
+            for v in (lo, cfg.vdd_int_v, hi) for t in cfg.temps_c]
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    """The pad-side transient: power-up in 1.8 V mode, a few bits, the ramp to the test VDDIO,
+    PRBS7 at 100 Mb/s with OE high, OE low with the pad high, an outside driver toggling the
+    pad in receive, the ramp back to 1.8 V. Bench drivers take gate edges of edge_s."""
+
+    vddio_v: float = 3.6
+    vddi_v: float = 1.8
     ui_s: float = 10e-9
-    edge_s: float = 100e-12
+    edge_s: float = 200e-12
     gap_s: float = 200e-12
     ramp_s: float = 1e-6
-    legs: int = 2           # legs b, c switched in with leg a (0, 1 or 2)
+    legs: int = 2           # legs b, c switched with leg a (the slow corners' code)
     n_prbs: int = 127
-    with_ramps: bool = True
 
-
-def harness_circuit(seq: Sequence_, sub: str, load_f: float) -> tuple[str, float, dict]:
-    """Bench text around PadSide `sub`: 1.8 V-mode toggles, VDDIO ramp to the test level, PRBS7
-    with OE, OE low with the pad high, an outside driver toggling the pad in receive, ramp back.
-    Returns the text, tstop and the phase times."""
-    ui, e = seq.ui_s, seq.edge_s
-    ph: dict[str, float] = {}
-    bits: list[int] = []
-    oe: list[int] = []
-    t = 0.0
-    vio: list[tuple[float, float]] = []
-    lo = 1.8
-    n_up = int(round(POWER_UP_S / ui))       # supplies rise from 0 with OE low
-    bits += [0] * n_up; oe += [0] * n_up
-    ph["powered"] = n_up * ui
-    if seq.with_ramps:
-        bits += [0, 1, 0, 1, 0]; oe += [1] * 5
-        t1 = ph["powered"] + 5 * ui
-        vio += [(0.0, 0.0), (POWER_UP_S / 4, lo), (t1, lo), (t1 + seq.ramp_s, seq.vddio_v)]
-        n_ramp = int(round((2 * seq.ramp_s) / ui))   # ramp, then the rails settle
+    def waves(self) -> dict:
+        ui = self.ui_s
+        bits: list[int] = []
+        oe: list[int] = []
+        ph: dict[str, float] = {}
+        n_up = int(round(POWER_UP_S / ui))
+        bits += [0] * n_up; oe += [0] * n_up
+        bits += [0, 1, 0, 1, 0]; oe += [1] * 5            # 1.8 V mode
+        t_r0 = len(bits) * ui
+        ph["ramp_up"] = (t_r0, t_r0 + self.ramp_s + 100e-9)
+        n_ramp = int(round(2 * self.ramp_s / ui))        # ramp, then the rails settle
         bits += [0] * n_ramp; oe += [0] * n_ramp
-    else:
-        vio += [(0.0, 0.0), (POWER_UP_S / 4, seq.vddio_v)]
-        bits += [0] * 3; oe += [0] * 3
-    ph["prbs_start"] = len(bits) * ui
-    bits += prbs7(seq.n_prbs); oe += [1] * seq.n_prbs
-    ph["prbs_end"] = len(bits) * ui
-    bits += [1, 1]; oe += [1, 1]           # end high, then OE low with the pad high
-    ph["oe_off"] = len(bits) * ui
-    n_rx = 12
-    bits += [1] * n_rx; oe += [0] * n_rx
-    ph["rx_end"] = len(bits) * ui
-    t_end = len(bits) * ui
-    if seq.with_ramps:
-        vio += [(t_end, seq.vddio_v), (t_end + seq.ramp_s, lo)]
-        t_end += seq.ramp_s + 10 * ui
-    else:
-        vio += [(t_end, seq.vddio_v)]
-    up, dn = gate_waves(bits, oe, ui, 0.0, e, seq.gap_s)
-    # outside driver in receive: connected from oe_off + 2 UI, edges of 1 ns every 3 UI
-    t_c0, t_c1 = ph["oe_off"] + 2 * ui, ph["rx_end"] - ui
-    ext = [(0.0, seq.vddio_v), (t_c0 + 1 * ui, seq.vddio_v), (t_c0 + 1 * ui + 1e-9, 0.0),
-           (t_c0 + 4 * ui, 0.0), (t_c0 + 4 * ui + 1e-9, seq.vddio_v),
-           (t_c0 + 7 * ui, seq.vddio_v), (t_c0 + 7 * ui + 1e-9, 0.0),
-           (t_c0 + 9 * ui, 0.0), (t_c0 + 9 * ui + 1e-9, seq.vddio_v)]
-    ctl = [(0.0, 0.0), (t_c0, 0.0), (t_c0 + 1e-12, 1.0), (t_c1, 1.0), (t_c1 + 1e-12, 0.0)]
+        ph["settle"] = (len(bits) * ui - 200e-9, len(bits) * ui - 10e-9)
+        t_p0 = len(bits) * ui
+        bits += prbs7(self.n_prbs); oe += [1] * self.n_prbs
+        ph["prbs"] = (t_p0, len(bits) * ui)
+        bits += [1, 1]; oe += [1, 1]
+        t_oe = len(bits) * ui
+        n_rx = 12
+        bits += [1] * n_rx; oe += [0] * n_rx
+        t_end = len(bits) * ui
+        ph["steady"] = (t_p0 - 10e-9, t_end)             # the row: VDDIO at its test level
+        ph["ramp_down"] = (t_end, t_end + self.ramp_s + 100e-9)
+        t_stop = t_end + self.ramp_s + 200e-9
+        vio = [(0.0, 0.0), (POWER_UP_S / 4, MODE_LO_V), (t_r0, MODE_LO_V),
+               (t_r0 + self.ramp_s, self.vddio_v), (t_end, self.vddio_v),
+               (t_end + self.ramp_s, MODE_LO_V)]
+        up, dn = gate_waves(bits, oe, ui, 0.0, self.edge_s, self.gap_s)
+        t_c0, t_c1 = t_oe + 2 * ui, t_end - ui
+        v = self.vddio_v
+        ext = [(0.0, v), (t_c0 + ui, v), (t_c0 + ui + 1e-9, 0.0), (t_c0 + 4 * ui, 0.0),
+               (t_c0 + 4 * ui + 1e-9, v), (t_c0 + 7 * ui, v), (t_c0 + 7 * ui + 1e-9, 0.0),
+               (t_c0 + 9 * ui, 0.0), (t_c0 + 9 * ui + 1e-9, v)]
+        ctl = [(0.0, 0.0), (t_c0, 0.0), (t_c0 + 1e-12, 1.0), (t_c1, 1.0), (t_c1 + 1e-12, 0.0)]
+        return {"vio": vio, "up": up, "dn": dn, "ext": ext, "ctl": ctl, "phases": ph,
+                "t_stop": t_stop}
+
+
+def harness_circuit(stim: Stimulus, sub: str, load_f: float) -> tuple[str, dict]:
+    """Bench text around PadSide `sub` (instance XDUT); returns it with the waveform data."""
+    w = stim.waves()
     vd = "v(vd)"
     lines = [HARNESS_SUBCKTS,
-             f"Vio vddio 0 {pwl(vio)}",
-             f"Vdi vddi 0 {pwl([(0.0, 0.0), (POWER_UP_S / 4, seq.vddi_v)])}",
+             f"Vio vddio 0 {pwl(w['vio'])}",
+             f"Vdi vddi 0 {pwl([(0.0, 0.0), (POWER_UP_S / 4, stim.vddi_v)])}",
              f"XDUT vddio vddi 0 pad vd gp_a gp_b gp_c gn_a gn_b gn_c {sub}",
              f"Cl pad 0 {load_f:.6g}",
-             f"Vup su 0 {pwl(up)}",
-             f"Vdn sd 0 {pwl(dn)}",
+             f"Vup su 0 {pwl(w['up'])}",
+             f"Vdn sd 0 {pwl(w['dn'])}",
              f"Bpi pin 0 V = {vd} + (v(vddio) - {vd}) * (1 - v(su))",
-             f"Bpo pof 0 V = v(vddio)",
-             f"Bni nin 0 V = v(vddi) * v(sd)",
+             "Bpo pof 0 V = v(vddio)",
+             "Bni nin 0 V = v(vddi) * v(sd)",
              "XGPA pin gp_a vddio vd hinv",
-             f"XGPB {'pin' if seq.legs >= 1 else 'pof'} gp_b vddio vd hinv",
-             f"XGPC {'pin' if seq.legs >= 2 else 'pof'} gp_c vddio vd hinv",
+             f"XGPB {'pin' if stim.legs >= 1 else 'pof'} gp_b vddio vd hinv",
+             f"XGPC {'pin' if stim.legs >= 2 else 'pof'} gp_c vddio vd hinv",
              "XGNA nin gn_a vddi 0 linv",
-             f"XGNB {'nin' if seq.legs >= 1 else '0'} gn_b vddi 0 linv",
-             f"XGNC {'nin' if seq.legs >= 2 else '0'} gn_c vddi 0 linv",
-             f"Vext ext 0 {pwl(ext)}",
-             f"Vctl ctl 0 {pwl(ctl)}",
+             f"XGNB {'nin' if stim.legs >= 1 else '0'} gn_b vddi 0 linv",
+             f"XGNC {'nin' if stim.legs >= 2 else '0'} gn_c vddi 0 linv",
+             f"Vext ext 0 {pwl(w['ext'])}",
+             f"Vctl ctl 0 {pwl(w['ctl'])}",
              "Sext pad ext ctl 0 swext"]
-    return "\n".join(lines), t_end, ph
+    return "\n".join(lines), w
+
+
+WINDOWS = ("steady", "ramp_up", "ramp_down")   # measured windows, in record order
+
+
+@dataclass(frozen=True)
+class TransientJob:
+    point: PadPoint
+    deck: str
+    pairs: tuple
+    uniq: tuple
+    expect: int
+
+
+def transient_job(point: PadPoint, dut: PadSide, net: Path, sub: str,
+                  stim: Stimulus | None = None, load_f: float = 20e-12) -> TransientJob:
+    """One pad-side deck: overstress in the three windows and VD's spike during PRBS."""
+    stim = stim or Stimulus(vddio_v=point.vddio_v, vddi_v=point.vddi_v)
+    circ, w = harness_circuit(stim, sub, load_f)
+    devs = flat_mosfets(dut, "xdut", {p: p for p in dut.ports})
+    pairs = pairs_of(devs, "vddio")
+    ph = w["phases"]
+    meas, uniq = measure_lines(pairs, [ph[k] for k in WINDOWS])
+    meas += "\n" + vd_spike_lines("vd", ph["settle"], ph["prbs"])
+    deck = render("buffer_overstress.cir", models=model_lib_line(point.corner), netlist=net,
+                  temp_c=point.temp_c, circuit=circ, tstep_s=200e-12, tstop_s=w["t_stop"],
+                  measure=meas)
+    return TransientJob(point, deck, tuple(pairs), tuple(uniq), len(uniq) * len(WINDOWS) + 1)
+
+
+def parse_transient(job: TransientJob, recs: Sequence[dict]) -> dict:
+    """Worst pairs per window and class, and VD's spike (mV)."""
+    vd = next(r for r in recs if "vd0" in r)
+    prs = [r for r in recs if "k" in r]
+    out: dict = {**job.point.as_dict(), "label": job.point.label,
+                 "vd0_v": vd["vd0"],
+                 "vd_spike_mv": 1e3 * max(vd["vdmax"] - vd["vd0"], vd["vd0"] - vd["vdmin"])}
+    for w, name in enumerate(WINDOWS):
+        rows = worst_pairs(job.pairs, job.uniq, prs, w)
+        for cls in ("oxide", "junction", "well"):
+            top = [r for r in rows if r["class"] == cls][:5]
+            out[f"{name}_{cls}"] = top
+    return out
+
+
+def run_transients(cfg, pts: Sequence[PadPoint], build: Path, dut: PadSide | None = None,
+                   what: str = "pad side") -> list[dict]:
+    dut = dut or PadSide()
+    net, sub = write_netlist(dut, build / cfg.name / "buffer_pad")
+    jobs = [transient_job(p, dut, net, sub, load_f=cfg.load_f) for p in pts]
+    recs = run_jobs([Job(j.point.label, j.deck, j.expect) for j in jobs], what)
+    return [parse_transient(j, r) for j, r in zip(jobs, recs)]
+
+
+# --- leakage -------------------------------------------------------------------------------------
+LEAK_SETTLE_S = 3e-6
+
+
+def leakage_deck(point: PadPoint, net: Path, sub: str) -> str:
+    """Receive (every leg off), the pad held at VDDIO by one copy and at 0 by another; the
+    supplies and the held pad rise together from 0, then settle; mean pad currents at the end."""
+    return render("buffer_leakage.cir", models=model_lib_line(point.corner), netlist=net,
+                  subckt=sub, temp_c=point.temp_c, vddio_v=point.vddio_v, vddi_v=point.vddi_v,
+                  t_rise_s=POWER_UP_S / 4, t_stop_s=LEAK_SETTLE_S,
+                  t_avg_s=LEAK_SETTLE_S - 200e-9)
+
+
+def leakage_points(cfg, form: str, vddio_v: float = 3.6) -> list[PadPoint]:
+    """At 125 C every corner (the row), VDD_int low and high; the short form keeps the corners
+    whose off devices leak most (ff) and tt."""
+    t = max(cfg.temps_c)
+    lo, hi = cfg.vdd_int_v * (1 - cfg.vdd_tol), cfg.vdd_int_v * (1 + cfg.vdd_tol)
+    corners = ("tt", "ff") if form == "short" else cfg.corners
+    return [PadPoint(c, v, t, vddio_v) for c in corners for v in (lo, hi)]
+
+
+def run_leakage(cfg, pts: Sequence[PadPoint], build: Path, dut: PadSide | None = None,
+                what: str = "pad leakage") -> list[dict]:
+    dut = dut or PadSide()
+    net, sub = write_netlist(dut, build / cfg.name / "buffer_pad")
+    recs = run_jobs([Job(p.label, leakage_deck(p, net, sub), 1) for p in pts], what)
+    out = []
+    for p, (r,) in zip(pts, recs):
+        out.append({**p.as_dict(), "label": p.label, "i_pad_high_ua": 1e6 * r["i_hi"],
+                    "i_pad_low_ua": 1e6 * r["i_lo"],
+                    "leak_ua": 1e6 * max(abs(r["i_hi"]), abs(r["i_lo"]))})
+    return out

@@ -28,6 +28,7 @@ class FloatingNwell(Block):
     w17_um: float = 4.0
     w18_um: float = 4.0
     l_um: float = 0.15
+    mp18_open: bool = False   # the planted fault: MP18's pad-side terminal left unconnected
 
     ports: ClassVar[tuple[str, ...]] = ("pad", "mid", "g3", "nwf")
 
@@ -47,5 +48,6 @@ class FloatingNwell(Block):
         return [
             wire(self._p(self.w16_um), "MP16", "nwf", "g3", "mid", "nwf"),
             wire(self._p(self.w17_um), "MP17", "nwf", "g3", "pad", "nwf"),
-            wire(self._p(self.w18_um), "MP18", "nwf", "mid", "pad", "nwf"),
+            wire(self._p(self.w18_um), "MP18", "nwf", "mid", "open18" if self.mp18_open else "pad",
+                 "nwf"),
         ]

@@ -6,6 +6,9 @@ Outputs (levels in 3.6 V mode / 1.8 V mode):
         density; a stiffer divider RD1/RD2 pins m to VDDIO/2 (the string's n/p diode mismatch
         alone would move it by half their difference, 0.2 V measured). VD is VDDIO/2, not VDD_int: the high domain then
         swings 1.8 V at VDDIO 3.6 V whatever VDD_int does (1.62..1.98 V), which is the margin.
+  vdg   0.58 VDDIO = 2.1 V / 0: MP2's gate. Above VD, so the restored m1p (= VD) leaves the
+        low-threshold MP2 0.3 V off in receive (pad leakage), and MP2's Miller charge stays off VD.
+  vdp   = vd / 0: the level MP3's gate takes while the pad is high (own class-AB copy).
   vdn   = vd / VDD_int: the level MN3's gate takes while the pad is low.
   vbh   VD + Vgs ~ 2.6..2.9 V / VDDIO: two nfet diodes stacked on VD, then a follower.
   vbl   Vgs of a low-threshold nfet diode, ~0.5 V / 0: it sinks MP3's gate charge to vss.
@@ -49,16 +52,23 @@ class VddioDetector(Block):
     w_dn_um: float = 200.0         # vd -> vdn pass in 3.6 V mode
     r_load_kohm: float = 50.0      # follower loads vbh -> vd and vd -> vbl: ~20 uA, so the
                                    # followers run near the reference diodes' density
-    c_rails: tuple[int, int] = (2, 2)   # 30x30 um MiM plates on vbh, vbl
+    w_vdp_um: float = 100.0        # class-AB copy of the VD buffer for vdp
+    vdg_frac: float = 0.58         # vdg = vdg_frac x VDDIO (2.1 V at 3.6 V): MP2's gate
+    w_vdg_um: float = 300.0        # its class-AB followers
+    w_drain_diode_um: float = 200.0  # MPHD, MNLD: the followers' drain diodes
+    c_rails: tuple[int, int, int, int] = (2, 2, 4, 8)  # 30x30 um MiM plates on vbh, vbl, vdp, vdg
     r_mode_kohm: float = 500.0     # each mode divider / RH
-    n_cvd: int = 16                # CVD plates
+    n_cvd: int = 36                # CVD plates (65 pF)
     cvd_side_um: float = 30.0
 
-    ports: ClassVar[tuple[str, ...]] = ("vddio", "vddi", "vss", "vd", "vdn", "vbh", "vbl")
+    ports: ClassVar[tuple[str, ...]] = ("vddio", "vddi", "vss", "vd", "vdg", "vdp", "vdn", "vbh",
+                                        "vbl")
 
     def __post_init__(self) -> None:
         require(50.0 <= self.r_string_kohm <= 3000.0, self, "r_string_kohm", self.r_string_kohm,
                 "must be in 50..3000 kohm")
+        require(0.5 <= self.vdg_frac <= 0.6, self, "vdg_frac", self.vdg_frac,
+                "must be in 0.5..0.6 (MP2's gate: above VD, 1.9 V below VDDIO at most)")
         require(0.8 <= self.div_ratio <= 1.2, self, "div_ratio", self.div_ratio, "must be in 0.8..1.2")
         require(isinstance(self.n_cvd, int) and 0 <= self.n_cvd <= 64, self, "n_cvd", self.n_cvd,
                 "must be an integer in 0..64 (0 = CVD deleted)")
@@ -79,8 +89,12 @@ class VddioDetector(Block):
             wire(res(self.r_div_kohm), "RD1", "vddio", "sm", "vss"),
             wire(res(self.r_div_kohm * self.div_ratio), "RD2", "sm", "vss", "vss"),
             wire(res(rs), "RS2", "sb", "vss", "vss"),
-            wire(mos(n, self.w_follow_um, l), "MNO", "vddio", "sa", "vd", "vd"),
-            wire(mos(p, self.w_follow_um, l), "MPO", "vss", "sb", "vd", "vd"),
+            # the followers' drains sit a diode below VDDIO / above 0, so a dip or a spike of
+            # their rail never puts the full rail-to-VD voltage across them
+            wire(mos(p, self.w_drain_diode_um), "MPHD", "vtop", "vtop", "vddio", "vddio"),
+            wire(mos(n, self.w_drain_diode_um), "MNLD", "vbot", "vbot", "vss", "vss"),
+            wire(mos(n, self.w_follow_um, l), "MNO", "vtop", "sa", "vd", "vd"),
+            wire(mos(p, self.w_follow_um, l), "MPO", "vbot", "sb", "vd", "vd"),
             # vbh: two nfet diodes on VD, fed from VDDIO, then an nfet follower (-1 Vgs)
             wire(res(self.r_ref_kohm), "RBR", "vddio", "tbh", "vss"),
             wire(mos(n, self.w_ref_um), "MNR2", "tbh", "tbh", "tbm", "tbm"),
@@ -98,6 +112,25 @@ class VddioDetector(Block):
             wire(Inverter(0.42, 4.2, 0.15), "IM1", "tm", "m18r", "vddi", "vss"),
             wire(Inverter(2.0, 4.0, 0.15), "IM2", "m18r", "m36", "vddi", "vss"),
             wire(Inverter(2.0, 4.0, 0.15), "IM3", "m36", "m18", "vddi", "vss"),
+            # vdp: a class-AB copy of the VD buffer (same bias), so MP3's gate charge, which the
+            # pad-gated MTPH moves at every edge and most in receive, stays off VD
+            wire(mos(n, self.w_vdp_um, l), "MNOP", "vtop", "sa", "vdp", "vdp"),
+            wire(mos(p, self.w_vdp_um, l), "MPOP", "vbot", "sb", "vdp", "vdp"),
+            # vdg: a second diamond pinned at vdg_frac x VDDIO, class-AB followers; killed in
+            # 1.8 V mode like the VD string (vdg -> 0 through a two-nfet stack)
+            wire(res(rs), "RG1", "vddio", "ga", "vss"),
+            wire(mos(n, self.w_diode_um, l), "MNDG", "ga", "ga", "gm", "gm"),
+            wire(mos(p, self.w_diode_um, l), "MPDG", "gb", "gb", "gm", "gm"),
+            wire(res(self.r_div_kohm * (1 - self.vdg_frac) / 0.5), "RGD1", "vddio", "gm", "vss"),
+            wire(res(self.r_div_kohm * self.vdg_frac / 0.5 * self.div_ratio), "RGD2", "gm", "vss",
+                 "vss"),
+            wire(res(rs), "RG2", "gb", "vss", "vss"),
+            wire(mos(n, self.w_vdg_um, l), "MNOG", "vtop", "ga", "vdg", "vdg"),
+            wire(mos(p, self.w_vdg_um, l), "MPOG", "vbot", "gb", "vdg", "vdg"),
+            wire(mos(n, 2.0), "MNGA1", "ga", "vdn", "ga1", "vss"),
+            wire(mos(n, 2.0), "MNGA0", "ga1", "m18", "vss", "vss"),
+            wire(mos(n, 10.0), "MNVG1", "vdg", "vdn", "vg1", "vss"),
+            wire(mos(n, 10.0), "MNVG0", "vg1", "m18", "vss", "vss"),
             # vdn: VD through a wide pass in 3.6 V mode (MN3's gate charge lands on CVD, a
             # fraction of the pull-up's), VDD_int in 1.8 V mode
             wire(mos(p, self.w_dn_um), "MPDN1", "vdn", "m18", "vd", "vdn"),
@@ -113,7 +146,7 @@ class VddioDetector(Block):
             wire(mos(n, 1.0), "MNH0", "h1", "m18", "vss", "vss"),
             wire(mos(p, 10.0), "MPBH1", "vbh", "h", "vddio", "vddio"),
         ]
-        for net, k in zip(("vbh", "vbl"), self.c_rails):
+        for net, k in zip(("vbh", "vbl", "vdp", "vdg"), self.c_rails):
             if k:
                 out.append(wire(CapMimM3(30.0, 30.0, k), f"C{net.upper()}", net, "vss"))
         if self.n_cvd:
