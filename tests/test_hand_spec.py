@@ -66,11 +66,13 @@ def test_buffer_verdict_agrees_with_table(hand, rid):
         assert r.revisions and not brief.passes(h.value), (rid, h.value)
 
 
-def test_every_buffer_row_meets_its_limit_but_overstress(hand):
-    # Overstress is confirmed (device rating) but the static-gate stage breaks it in switching:
-    # the hand analysis must keep saying so until milestone 2 adds pad-tracking gates.
+def test_every_buffer_row_meets_its_limit(hand):
+    # Milestone 2's three-stack with pad-tracking gates meets overstress by hand (statically and
+    # in its switching windows); the static-gate two-stack's 3.2 V switching D-S stays reported.
     for rid, h in hand.items():
-        assert h.meets == (rid != "overstress"), (rid, h.value)
+        assert h.meets, (rid, h.value)
+    o = spec_rows._buf(CFG).overstress
+    assert o["switching_ds"]["v"] > 2.5 and o["three_stack"]["v"] <= 1.98 + 1e-9
 
 
 def test_kit_reads_are_physical():

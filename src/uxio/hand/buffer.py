@@ -262,10 +262,72 @@ def overstress_study(pts: dict[str, KitPoint]) -> dict:
                     tr = {"v": abs(mid - pad), "device": dev, "pair": "DS", "pad_v": pad,
                           "mid_v": mid, "point": n, "pvt": p.pvt.label}
     res["switching_ds"] = tr
+    res["three_stack"] = three_stack_study(pts)
     bv = kitdata.junction_breakdown_v()
     res["bv_v"] = {k: bv[k] for k in ("diode_pw2nd_05v5", "diode_pd2nw_05v5",
                                       "model__parasitic__diode_pd2nw")}
     return res
+
+
+# --- overstress of the milestone-2 stage: three stacked devices with pad-tracking gates --------
+VDG_FRAC = 0.58      # MP2's gate rail vdg = 0.58 VDDIO (uxio.circuit.vddio_detector)
+PEAK_OD_V = 0.3      # follower overdrive at the peak edge current (the overstress bench sizes it)
+LVT_DV = 0.15        # low-threshold followers' |Vt| below the standard device's (kit, L min)
+
+
+def three_stack_pairs(p: KitPoint, vddi: float, vio: float = kitdata.VIO36_V) -> list[dict]:
+    """Static pairs of the three-stack (uxio.circuit.output_stage) with the detector's rails
+    from this point's thresholds: VD = vdp = vdn = VDDIO/2, vdg = 0.58 VDDIO, vbh = VD + Vgs of
+    reference diodes at the followers' peak density (Vtn + od), vbl = an lvt nfet's Vt; the
+    off stack's nodes sit a threshold inside their gates, m1p is restored to VD. Plus the two
+    switching windows at the peak current: the sources of the lvt followers MN3 and MP3 at
+    vbh - (Vtn_lvt + od) and vbl + |Vtp_lvt| + od, against [pad - 1.98, other mid + 1.98]."""
+    vtn, vtp = p.vth_v["nfet_01v8"], p.vth_v["pfet_01v8"]
+    vtn_l, vtp_l = vtn - LVT_DV, vtp - LVT_DV
+    vd, vdg = vio / 2, VDG_FRAC * vio
+    vbh, vbl = vd + vtn + PEAK_OD_V, vtn_l
+    out = []
+
+    def add(state, name, d, g, s, b):
+        t = dict(d=d, g=g, s=s, b=b)
+        for pair in ("gs", "gd", "gb", "ds"):
+            out.append({"state": state, "device": name, "pair": pair.upper(),
+                        "v": abs(t[pair[0]] - t[pair[1]])})
+
+    # pad high: pull-up on (receive-high is the same with MP1a's gate at VDDIO)
+    m2n, m1n = vbh - vtn_l, vddi - vtn_l
+    add("high", "MP1a", vio, vd, vio, vio)
+    add("high", "MP2", vio, vdg, vio, vio)
+    add("high", "MP3", vio, vd, vio, vio)
+    add("high", "MN3", vio, vbh, m2n, m2n)
+    add("high", "MN2", m2n, vddi, m1n, 0.0)
+    add("high", "MN1a", m1n, 0.0, 0.0, 0.0)
+    # pad low: pull-down on (receive-low the same with MN1a off)
+    m2p = vbl + vtp_l
+    add("low", "MP1a", vd, vio, vio, vio)
+    add("low", "MP2", m2p, vdg, vd, vio)
+    add("low", "MP3", 0.0, vbl, m2p, m2p)
+    add("low", "MN3", 0.0, vd, 0.0, 0.0)
+    add("low", "MN2", 0.0, vddi, 0.0, 0.0)
+    add("low", "MN1a", 0.0, vddi, 0.0, 0.0)
+    # switching windows at the peak current (pad still at the far rail)
+    m2n_pk, m1n_pk = vbh - vtn_l - PEAK_OD_V, vddi - vtn_l - PEAK_OD_V
+    m2p_pk, m1p_pk = vbl + vtp_l + PEAK_OD_V, vdg + vtp_l + PEAK_OD_V
+    out.append({"state": "fall", "device": "MN3", "pair": "DS", "v": vio - m2n_pk})
+    out.append({"state": "fall", "device": "MN2", "pair": "DS", "v": m2n_pk - m1n_pk})
+    out.append({"state": "rise", "device": "MP3", "pair": "DS", "v": m2p_pk})
+    out.append({"state": "rise", "device": "MP2", "pair": "DS", "v": m1p_pk - m2p_pk})
+    return out
+
+
+def three_stack_study(pts: dict[str, KitPoint]) -> dict:
+    worst = {"v": 0.0}
+    for n, p in pts.items():
+        for vddi in (1.8 * 0.9, 1.8 * 1.1):
+            for r in three_stack_pairs(p, vddi):
+                if r["v"] > worst["v"]:
+                    worst = {**r, "point": n, "pvt": p.pvt.label, "vddi_v": vddi}
+    return worst
 
 
 # --- leakage ---------------------------------------------------------------------------------

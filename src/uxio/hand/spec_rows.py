@@ -116,8 +116,9 @@ def overstress(cfg: Config) -> HandResult:
     o = _buf(cfg).overstress
     nat, fix = o["natural"]["oxide"], o["with_mid_bias"]["oxide"]
     j, w, bv = o["with_mid_bias"]["junction"], o["with_mid_bias"]["well"], o["bv_v"]
-    sw = o["switching_ds"]
-    notes = (f"LIMIT CONFIRMED, STAGE DOES NOT YET MEET IT (switching D-S, below). "
+    sw, t3 = o["switching_ds"], o["three_stack"]
+    notes = (f"LIMIT CONFIRMED. The milestone-1 two-stack did not meet it (switching D-S, "
+             f"below). "
              f"Pairs of MP1a/b/c, MP2, MN2, MN1a/b/c in the four static 3.6 V-mode states "
              f"(drive high, drive low, receive pad 0 V / 3.6 V), VDDIO 3.6 V, VD = VDD_int "
              f"1.62..1.98 V. G-S, G-D, G-B, D-S are held to 1.98 V (the 1.8 V devices' rating). "
@@ -140,11 +141,19 @@ def overstress(cfg: Config) -> HandResult:
              f"drive sweeps) with static cascode gates (MP2 at VD, MN2 at VDD_int). The limit "
              f"is the devices' rating and stays; meeting it in every transient needs pad-"
              f"tracking gates on MP2/MN2 (mid node held within [pad - 1.98, 1.98] V) with MN2 in "
-             f"an isolated p-well and MP2's well on its own source so G-B stays in bounds. This "
-             f"is the buffer's main design risk for milestone 2.")
-    # The limit is the 1.8 V devices' rating: physics gives no reason to move it, so it is
-    # confirmed even though the analysed stage (static cascode gates) does not meet it yet.
-    v = round(max(fix["v"], sw["v"]), 4)
+             f"an isolated p-well and MP2's well on its own source so G-B stays in bounds. "
+             f"MILESTONE 2 STAGE (uxio.circuit.output_stage): a third stacked device per side "
+             f"with pad-tracking gates (MN3 at vbh = VD + Vtn while the pad is high, VD while "
+             f"low; MP3 at VD while high, vbl ~ Vtn while low), VD = VDDIO/2 so the high domain "
+             f"swings 1.8 V whatever VDD_int does, MP2's gate at 0.58 VDDIO. Static pairs and "
+             f"the switching windows with a {buffer.PEAK_OD_V:g} V follower overdrive (lvt "
+             f"thresholds taken {buffer.LVT_DV:g} V below the kit's standard ones): worst "
+             f"{t3['device']} {t3['pair']} {t3['v']:.2f} V ({t3['state']}, {t3['pvt']}, "
+             f"VDD_int {t3['vddi_v']:.2f} V) - the core-domain gates sit at VDD_int itself, so "
+             f"at VDD_int 1.98 V those pairs have no margin by construction. The transient "
+             f"bench (uxio.char.buffer_pad) is the judge.")
+    # The limit is the 1.8 V devices' rating: confirmed. The value is the three-stack stage's.
+    v = round(t3["v"], 4)
     return HandResult("overstress", v, "V", "confirm", notes)
 
 
