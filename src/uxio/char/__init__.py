@@ -5,7 +5,8 @@
     def characterize(cfg, form, build, dut=None) -> Results
                                      runs its benches (dut: a variant such as a planted fault)
 
-Modules are found by name, so a new block is one new file here.
+Modules are found by name, so a new block is one new file here. A module may name blocks whose
+results it reads (AFTER = ("pvt_detector",)): `char all` runs those first.
 """
 from __future__ import annotations
 
@@ -24,7 +25,17 @@ def characterizers() -> dict[str, ModuleType]:
         mod = importlib.import_module(f"{__name__}.{info.name}")
         if hasattr(mod, "BLOCK"):
             found[mod.BLOCK] = mod
-    return dict(sorted(found.items()))
+    ordered: dict[str, ModuleType] = {}
+
+    def place(name: str) -> None:
+        if name not in ordered:
+            for dep in getattr(found[name], "AFTER", ()):
+                place(dep)
+            ordered[name] = found[name]
+
+    for name in sorted(found):
+        place(name)
+    return ordered
 
 
 def get(name: str) -> ModuleType:
