@@ -1,6 +1,6 @@
 """The buffer less its PVT detector: the code (PS, PF, NS, NF) comes in at ports.
 
-  VddioDetector -> VD, VDN, VBH, VBL (+ CVD on VD)         pad side
+  VddioDetector -> VD, VDG, VDP, VDN, VBH, VBL (+ CVD on VD) pad side
   CoreDriver(din, oe, code) -> gp_a/b/c, gn_a/b/c           level/timing shifters, logic,
                                                              pre-drivers
   OutputStage(gates) -> pad                                  three-stack legs, floating n-well
@@ -20,6 +20,7 @@ from uxio.circuit.output_stage import OutputStage
 from uxio.circuit.vddio_detector import VddioDetector
 
 GATES = ("gp_a", "gp_b", "gp_c", "gn_a", "gn_b", "gn_c")
+RAILS = ("vd", "vdg", "vdp", "vdn", "vbh", "vbl")  # from the VDDIO detector, see its docstring
 
 
 @dataclass(frozen=True)
@@ -40,9 +41,8 @@ class OutputBuffer(Block):
 
     def instances(self) -> list[Instance]:
         return [
-            wire(self.vddio_det, "XVD", "vddio", "vddi", "vss", "vd", "vdn", "vbh", "vbl"),
+            wire(self.vddio_det, "XVD", "vddio", "vddi", "vss", *RAILS),
             wire(self.core, "XCORE", "din", "oe", "ps", "pf", "ns", "nf", *GATES,
                  "vddio", "vd", "vdn", "vddi", "vss"),
-            wire(self.stage, "XOS", "vddio", "vddi", "vss", "pad", "vd", "vdn", "vbh", "vbl",
-                 *GATES),
+            wire(self.stage, "XOS", "vddio", "vddi", "vss", "pad", *RAILS, *GATES),
         ]
