@@ -42,6 +42,6 @@ def test_gap_healthy(runs):
 def test_shorted_timing_shifter_fails_gap_and_shoots_through(runs):
     a, h = runs["fault"], runs["healthy"]
     assert not row("nonoverlap_gap").passes(a["gap_s"] * 1e12), a["gaps_s"]
-    # the fault's crowbar: well above the healthy stage's, and a real current
-    assert a["crowbar_a"] > 5e-3 and a["crowbar_a"] > 10 * h["crowbar_a"], (a["crowbar_a"],
-                                                                             h["crowbar_a"])
+    # the fault's crowbar: a real current (mA) where the healthy stage has leakage only
+    assert a["crowbar_a"] > 0.5e-3 and a["crowbar_a"] > 1e3 * h["crowbar_a"], (
+        a["crowbar_a"], h["crowbar_a"])
