@@ -30,8 +30,10 @@ def test_rows_pass_and_carry_worst_condition(res):
     assert h.pass_ and i.pass_, (h, i)
     assert row("ctcomp_hysteresis").passes(h.value) and row("ctcomp_current").passes(i.value)
     pvt = [p for p in res.points if "hys_mv" in p]
-    assert {p["corner"] for p in pvt} == set(CFG.corners)
-    assert {p["temp_c"] for p in pvt} == set(CFG.temps_c)
+    # typical and the extreme points (char/ctcomp.py): cold and hot at the fast corner, hot
+    # at the slow corner
+    assert {(p["corner"], p["temp_c"]) for p in pvt} == {
+        ("tt", 27.0), ("ff", min(CFG.temps_c)), ("ff", max(CFG.temps_c)), ("ss", max(CFG.temps_c))}
     assert i.value == pytest.approx(max(p["i_ua"] for p in pvt), abs=1e-3)
     # The row is the point nearest the window's edge; both extremes are figures.
     figs = {f.name: f.value for f in res.figures}
@@ -43,11 +45,11 @@ def test_rows_pass_and_carry_worst_condition(res):
 
 def test_hysteresis_grows_with_absolute_temperature(res):
     # Weak-inversion loop: Vhys = 2 n UT ln(alpha), so it scales about with T in kelvin.
-    tt = {p["temp_c"]: p["hys_mv"] for p in res.points
-          if p.get("corner") == "tt" and p.get("vdd_scale") == pytest.approx(1 - CFG.vdd_tol)}
-    assert tt[-40.0] < tt[27.0] < tt[125.0]
-    ratio = tt[125.0] / tt[-40.0]
-    assert 1.2 < ratio < (125 + 273.15) / (-40 + 273.15) * 1.2, tt
+    ff = {p["temp_c"]: p["hys_mv"] for p in res.points if p.get("corner") == "ff"}
+    tt = next(p["hys_mv"] for p in res.points if p.get("corner") == "tt")
+    assert ff[-40.0] < tt < ff[125.0]
+    ratio = ff[125.0] / ff[-40.0]
+    assert 1.2 < ratio < (125 + 273.15) / (-40 + 273.15) * 1.2, ff
 
 
 def test_loop_is_centred_and_responds(res):
@@ -87,8 +89,8 @@ def test_hand_hysteresis_follows_alpha():
 def _point(dut, tmp_path):
     net, sub = char.write_netlist(dut, tmp_path)
     deck = render("ctcomp_hys.cir", models=model_lib_line("tt"), netlist=net, subckt=sub,
-                  vcm_v=char.vcm_v(CFG), vdd_nom_v=CFG.vdd_int_v, span_v=char.SPAN_V,
-                  step_v=char.STEP_V, temps_c="27", vdd_v=f"{CFG.vdd_int_v:g}")
+                  vcm_v=char.vcm_v(CFG), vdd_nom_v=CFG.vdd_int_v, **char.ramp(),
+                  temps_c="27", vdd_v=f"{CFG.vdd_int_v:g}")
     return deck
 
 
@@ -106,7 +108,7 @@ def test_monte_carlo_repeats_with_same_seed(res, tmp_path):
     net, sub = char.write_netlist(CtComparator(), tmp_path)
     deck = render("ctcomp_mc.cir", models=model_lib_line("tt_mm"), netlist=net, subckt=sub,
                   temp_c=27.0, vdd_v=CFG.vdd_int_v, vcm_v=char.vcm_v(CFG), seed=CFG.seed, runs=3,
-                  span_v=char.SPAN_V, step_v=char.STEP_V)
+                  **char.ramp())
     again = [((r["vup"] + r["vdn"]) / 2 - char.vcm_v(CFG)) * 1e3
              for r in run_deck(deck, "ctcomp mc repeat", 3)]
     mc = res.points[-1]["mc_offset_mv"]

@@ -94,11 +94,8 @@ def test_planted_fault_bias_doubled_moves_trip(res, tmp_path):
     """Twice the emitter current raises VBE by UT ln 2 (about 22 mV at 105 C): over the
     3.3 mV/K of vref - VBE the flag trips about 7 K hotter, out of the window."""
     bad = dataclasses.replace(HotFlag(), bias_units=2)
-    net, sub = char.write_netlist(bad, tmp_path)
-    lo, hi, step = char.SWEEP_C["short"]
-    deck = render("hotflag_temp.cir", models=model_lib_line("tt"), netlist=net, subckt=sub,
-                  vdd_nom_v=CFG.vdd_int_v, vdd_v=f"{CFG.vdd_int_v:g}", t_lo_c=lo,
-                  t_hi_c=hi, t_step_c=step)
+    net, _ = char.write_netlist(bad, tmp_path)
+    deck = char.deck(CFG, bad, net, "tt", (CFG.vdd_int_v,), "short")
     t_bad = run_deck(deck, "hotflag bias x2", 1)[0]["tup"]
     base = _tt_nom(res)["t_up_c"]
     assert 4.0 < t_bad - base < 12.0, (base, t_bad)

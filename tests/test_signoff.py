@@ -91,13 +91,34 @@ def test_missized_device_caught_by_lvs() -> None:
     assert res.property_errors and not res.clean
 
 
+def test_wrong_finger_count_caught_by_the_finger_check() -> None:
+    """Netgen merges fingers: nf=1 W=2 against two drawn 1 um fingers still matches uniquely
+    with no property error, but it is another device (the model bin follows W/nf)."""
+    key = "inv_nf2"
+    top, sch = _draw(key, "fault_nf")
+    gds = write_gds(top, BUILD / "fault_nf.gds")
+    text = sch.read_text().replace(f".subckt {key} ", ".subckt fault_nf ").replace(
+        f".ends {key}\n", ".ends fault_nf\n")
+    assert " nf=2 " in text
+    sch.write_text(text.replace(" nf=2 ", " nf=1 "))
+    res = lvs(gds, "fault_nf", sch, BUILD)
+    assert res.match_unique and not res.property_errors, res
+    assert res.finger_mismatch and not res.clean, res
+    good = lvs(write_gds(_draw(key)[0], BUILD / f"{key}.gds"), key, _draw(key)[1], BUILD)
+    assert good.clean and good.fingers == 4 and not good.finger_mismatch, good
+
+
 def test_rc_extracted_chain_simulates_next_to_schematic() -> None:
-    """Extracted wiring adds R and C: the chain's delay into a small load grows, a little."""
+    """Extracted wiring adds R and C: the chain's delay into a small load grows, a little.
+    Every net's capacitance in the RC netlist is the C-only extraction's, within a few %."""
     key = "predriver"
     top, sch = _draw(key)
     gds = write_gds(top, BUILD / f"{key}_pex.gds")
     rc = pex(gds, key, BUILD / "pex")
     assert rc.resistors > 0 and rc.capacitors > 0 and rc.total_c_f > 0
+    assert not rc.net_errors(), rc.net_errors()
+    assert rc.total_c_f == pytest.approx(rc.c_only_total_c_f, rel=0.05)
+    assert len(rc.net_c_f) > 5 and rc.worst_net()[1] < 0.05
     common = dict(models=model_lib_line("tt"), temp_c=27.0, vdd_v=1.8, subckt=key,
                   load_f=20e-15, period_s=2e-9, tstop_s=5e-9)
     recs = run_jobs([Job("schematic", render("predriver_tran.cir", netlist=sch, **common), 1),

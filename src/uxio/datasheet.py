@@ -131,6 +131,23 @@ def _hand(hand: dict) -> list[str]:
     return out + [""]
 
 
+def _fingers(so: dict) -> list[str]:
+    if "lvs_fingers" not in so:
+        return []
+    bad = so["lvs_finger_mismatch"]
+    return [f"| MOSFET fingers (nf, m) against the schematic | {so['lvs_fingers']} fingers, "
+            f"{'; '.join(bad) if bad else 'all match'} |"]
+
+
+def _net_c(pex: dict) -> list[str]:
+    if "c_only_total_c_f" not in pex:
+        return []
+    net, rel = pex["worst_net"]
+    return [f"| Capacitance per net against a C-only extraction | total "
+            f"{pex['c_only_total_c_f'] * 1e15:.0f} fF C-only; worst net {net} {100 * rel:.1f}% off"
+            f"{'; ' + '; '.join(pex['net_errors']) if pex['net_errors'] else ''} |"]
+
+
 def _signoff(so: dict) -> list[str]:
     """The layout sign-off of `uxio signoff`: DRC counts, LVS verdict, area, extraction."""
     lvs = "clean" if so["lvs_clean"] else (
@@ -142,10 +159,11 @@ def _signoff(so: dict) -> list[str]:
            f"| Magic DRC, drc(full) | {so['magic_drc_errors']} errors |",
            f"| KLayout DRC, sky130A_mr.drc (feol, beol, offgrid) | {so['klayout_drc_errors']} errors |",
            f"| Netgen LVS with device sizes | {lvs} |",
+           *_fingers(so),
            f"| Area (bounding box) | {w:g} x {h:g} um = {so['area_mm2']:.5f} mm2 |",
-           f"| RC extraction | {so['pex']['resistors']} R, {so['pex']['capacitors']} C, "
-           f"{so['pex']['total_c_f'] * 1e15:.0f} fF"
-           f"{' (benches: supply nets R shorted)' if so['pex'].get('supplies_ideal') else ''} |",
+           f"| RC extraction (benches run on it, supplies included) | {so['pex']['resistors']} R, "
+           f"{so['pex']['capacitors']} C, {so['pex']['total_c_f'] * 1e15:.0f} fF |",
+           *_net_c(so["pex"]),
            f"| Verdict | {'CLEAN' if so['clean'] else 'FAILED'} |", ""]
     out += [f"- {p}" for p in so["problems"]]
     return out + ([""] if so["problems"] else [])

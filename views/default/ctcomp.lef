@@ -6,14 +6,14 @@ MACRO ctcomp
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN ctcomp 0 0 ;
-  SIZE 104.370 BY 49.040 ;
+  SIZE 78.090 BY 49.360 ;
   SYMMETRY X Y ;
   PIN inn
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.000 20.020 0.320 20.280 ;
+        RECT 0.000 31.945 0.320 32.205 ;
     END
   END inn
   PIN inp
@@ -21,7 +21,7 @@ MACRO ctcomp
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.000 20.420 0.320 20.680 ;
+        RECT 0.000 32.345 0.320 32.605 ;
     END
   END inp
   PIN out
@@ -29,7 +29,7 @@ MACRO ctcomp
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.000 36.465 0.320 36.725 ;
+        RECT 0.000 32.745 0.320 33.005 ;
     END
   END out
   PIN pb
@@ -37,7 +37,7 @@ MACRO ctcomp
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.000 19.620 0.320 19.880 ;
+        RECT 0.000 6.475 0.320 6.735 ;
     END
   END pb
   PIN vdd
@@ -45,7 +45,7 @@ MACRO ctcomp
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 20.820 0.320 21.080 ;
+        RECT 0.000 6.075 0.320 6.335 ;
     END
   END vdd
   PIN vss
@@ -53,16 +53,16 @@ MACRO ctcomp
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 21.220 0.320 21.480 ;
+        RECT 0.000 5.675 0.320 5.935 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 104.370 49.040 0.000 49.040 0.000 0.000 104.370 0.000 ;
+      POLYGON 78.090 49.360 0.000 49.360 0.000 0.000 78.090 0.000 ;
     LAYER met1 ;
-      POLYGON 0.000 19.480 0.000 0.000 104.370 0.000 104.370 49.040 0.000 49.040 0.000 36.865 0.460 36.865 0.460 36.325 0.000 36.325 0.000 21.620 0.460 21.620 0.460 19.480 ;
+      POLYGON 0.000 31.805 0.000 6.875 0.460 6.875 0.460 5.535 0.000 5.535 0.000 0.000 78.090 0.000 78.090 49.360 0.000 49.360 0.000 33.145 0.460 33.145 0.460 31.805 ;
     LAYER met2 ;
-      POLYGON 104.370 49.040 0.000 49.040 0.000 0.000 104.370 0.000 ;
+      POLYGON 78.090 49.360 0.000 49.360 0.000 0.000 78.090 0.000 ;
   END
 END ctcomp
 

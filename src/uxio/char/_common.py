@@ -30,6 +30,11 @@ def use_extracted(netlists: Mapping[Block, Path]) -> Iterator[None]:
         _EXTRACTED.update(before)
 
 
+def is_extracted(block: Block) -> bool:
+    """Whether the benches of this block run on its extracted netlist (inside use_extracted)."""
+    return block in _EXTRACTED
+
+
 def _logical_lines(text: str) -> list[str]:
     """SPICE lines with '+' continuations joined."""
     out: list[str] = []

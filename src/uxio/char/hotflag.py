@@ -2,8 +2,10 @@
 process corners at nominal VDD, and its shift with VDD (held small: vref is I*R, not a VDD
 fraction).
 
-benches/hotflag_temp.cir sweeps temperature up then down in one process per corner, every
-corner at VDD nominal and +-tol in both forms. The short form sweeps 20..150 C in 1 K steps
+benches/hotflag_temp.cir (one process per corner, every corner at VDD nominal and +-tol in
+both forms) reads vref - VBE from a DC sweep of temperature and the comparator's up and down
+trips from a slow input ramp at the temperature where vref = VBE (a DC sweep of temperature
+jumps between the two branches of the comparator's loop). The short form sweeps 20..150 C in 1 K steps
 (the flag trips near 105 C; 27 C is kept for the bias point), the full form -40..150 C in
 0.25 K steps. The block has no spec row of its own; its figures are held by tests/test_hotflag.py.
 """
@@ -11,12 +13,14 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from uxio.char import ctcomp as char_ct
 from uxio.char._common import write_netlist
 from uxio.circuit.hotflag import HotFlag
 from uxio.configs import Config
 from uxio.hand import hotflag as hand
 from uxio.sim.ngspice import Job, model_lib_line, render, run_jobs
 from uxio.spec.results import Figure, Results
+from uxio.views.spice import SubcktNames
 
 BLOCK = "hotflag"
 # (low, high, step) of the temperature sweep per form
@@ -31,16 +35,21 @@ def scales(cfg: Config) -> tuple[float, ...]:
     return (1 - cfg.vdd_tol, 1.0, 1 + cfg.vdd_tol)
 
 
+def deck(cfg: Config, dut: HotFlag, net: Path, corner: str, vdds: tuple[float, ...],
+         form: str) -> str:
+    t_lo, t_hi, t_step = SWEEP_C[form]
+    return render("hotflag_temp.cir", models=model_lib_line(corner), netlist=net,
+                  subckt=dut.cell_name, comp=SubcktNames(dut)(dut.comp),
+                  vdd_nom_v=cfg.vdd_int_v, vdd_v=" ".join(f"{v:.4g}" for v in vdds),
+                  t_lo_c=t_lo, t_hi_c=t_hi, t_step_c=t_step, **char_ct.ramp())
+
+
 def characterize(cfg: Config, form: str, build: Path, dut: HotFlag | None = None) -> Results:
     dut = dut or block(cfg)
-    net, sub = write_netlist(dut, build / cfg.name / BLOCK)
-    jobs = []
-    t_lo, t_hi, t_step = SWEEP_C[form]
-    vdds = " ".join(f"{cfg.vdd_int_v * s:.4g}" for s in scales(cfg))
-    for c in cfg.corners:
-        jobs.append(Job(c, render("hotflag_temp.cir", models=model_lib_line(c), netlist=net,
-                                  subckt=sub, vdd_nom_v=cfg.vdd_int_v, vdd_v=vdds, t_lo_c=t_lo,
-                                  t_hi_c=t_hi, t_step_c=t_step), len(scales(cfg))))
+    net, _ = write_netlist(dut, build / cfg.name / BLOCK)
+    t_step = SWEEP_C[form][2]
+    vdds = tuple(cfg.vdd_int_v * s for s in scales(cfg))
+    jobs = [Job(c, deck(cfg, dut, net, c, vdds, form), len(vdds)) for c in cfg.corners]
     recs = run_jobs(jobs, BLOCK)
 
     res = Results(BLOCK, cfg.name, form)

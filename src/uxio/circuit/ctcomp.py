@@ -90,8 +90,8 @@ class CtComparator(Block):
     l_in_um: float = 1.0
     w_load_um: float = 1.0
     l_load_um: float = 2.0
-    diode_units: int = 4
-    cross_units: int = 5         # alpha = cross_units / diode_units sets the hysteresis
+    diode_units: int = 5
+    cross_units: int = 6         # alpha = 1.2 sets the hysteresis: 14-21 mV over PVT
     w_out_p_um: float = 1.0
     l_out_p_um: float = 1.0
 
@@ -113,7 +113,7 @@ class CtComparator(Block):
 
     def instances(self) -> list[Instance]:
         nl = nfet(self.w_load_um, self.l_load_um)
-        pin = pfet(self.w_in_um, self.l_in_um)
+        pin = pfet(self.w_in_um, self.l_in_um, nf=2)  # drawn as two halves in common centroid
         po = pfet(self.w_out_p_um, self.l_out_p_um)
         inv = Inverter(0.42, 0.84, 0.5)
         du, cu = self.diode_units, self.cross_units

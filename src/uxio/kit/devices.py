@@ -13,6 +13,8 @@ import typing
 from dataclasses import dataclass
 from typing import Any, ClassVar, Literal, Union, get_args, get_origin
 
+from uxio.kit.rules import MOS_SD_END_UM, MOS_SD_INNER_UM
+
 
 class ParameterError(ValueError):
     """An out-of-range field of a dataclass: names the class, the field and the limit.
@@ -113,8 +115,8 @@ class Mosfet(Device):
     l_um: float
     nf: int = 1
     mult: int = 1
-    # Contacted source/drain strip length (um). When set, the netlist carries ad/as/pd/ps so the
-    # models include junction capacitance and leakage; 0 leaves them out (the older blocks).
+    # Source/drain strip length along the channel (um) when the layout draws longer strips
+    # than our primitive's minimum ones (0: the primitive's, kit.rules.MOS_SD_*_UM).
     sd_um: float = 0.0
 
     pins: ClassVar[tuple[str, ...]] = ("d", "g", "s", "b")
@@ -138,7 +140,7 @@ class Mosfet(Device):
         require(abs(round(self.l_um / 0.005) * 0.005 - self.l_um) < 1e-9, self, "l_um",
                 self.l_um, "L must be on the 0.005 um grid")
         require(self.sd_um == 0.0 or 0.29 <= self.sd_um <= 5.0, self, "sd_um", self.sd_um,
-                "a contacted S/D strip is 0.29..5 um (0 = no diffusion parameters)")
+                "a contacted S/D strip is 0.29..5 um (0 = our primitive's strips)")
 
     @property
     def polarity(self) -> str:
@@ -149,15 +151,26 @@ class Mosfet(Device):
         return f"sky130_fd_pr__{self.flavour}"
 
     def spice_params(self) -> dict[str, object]:
-        out: dict[str, object] = {"w": self.w_um, "l": self.l_um, "nf": self.nf}
-        if self.sd_um:
-            # nf fingers: (nf+1)//2 drain strips and nf//2+1 source strips, each W/nf wide.
-            wf, d = self.w_um / self.nf, self.sd_um
-            n_d, n_s = (self.nf + 1) // 2, self.nf // 2 + 1
-            out.update(ad=round(n_d * wf * d, 4), pd=round(n_d * 2 * (wf + d), 4),
-                       **{"as": round(n_s * wf * d, 4)}, ps=round(n_s * 2 * (wf + d), 4))
-        out["m"] = self.mult
-        return out
+        return {"w": self.w_um, "l": self.l_um, "nf": self.nf, "m": self.mult, **self.diffusion()}
+
+    def diffusion(self) -> dict[str, float]:
+        """ad/as (um^2) and pd/ps (um) of one of the m copies, as our layout primitive draws
+        the device: nf*mult fingers in one strip, sources at the even strips, drains at the
+        odd ones. Perimeters include the gate edge (the kit's models use perMod=1), as Magic
+        extracts them; without these the models have no junction capacitance at all."""
+        n = self.nf * self.mult
+        wf = self.w_um / self.nf
+        strips = [self.sd_um or (MOS_SD_END_UM if k in (0, n) else MOS_SD_INNER_UM)
+                  for k in range(n + 1)]
+        src, drn = strips[0::2], strips[1::2]
+
+        def area(xs: list[float]) -> float:
+            return round(sum(x * wf for x in xs) / self.mult, 6)
+
+        def perim(xs: list[float]) -> float:
+            return round(sum(2 * (x + wf) for x in xs) / self.mult, 6)
+
+        return {"ad": area(drn), "as": area(src), "pd": perim(drn), "ps": perim(src)}
 
     def scaled(self, w_factor: float) -> "Mosfet":
         """The same device with its width scaled, snapped to the grid (used for planted faults)."""

@@ -166,3 +166,11 @@ def snap(x_um: float) -> float:
 def snap_up(x_um: float) -> float:
     """Round up to the manufacturing grid (a minimum stays a minimum)."""
     return round(math.ceil(x_um / GRID_UM - 1e-6) * GRID_UM, 4)
+
+
+# Source/drain diffusion of a finger device, along the channel: a strip between two gates holds
+# one licon column with its gate spacing on both sides; an end strip also holds the diff
+# enclosure of the licon (or the diffusion extension past the gate, if larger). Both the layout
+# primitive and the schematic's ad/as/pd/ps are drawn from these.
+MOS_SD_INNER_UM = snap_up(r("licon.1") + 2 * r("licon.11"))
+MOS_SD_END_UM = snap_up(max(r("poly.7"), r("licon.11") + r("licon.1") + r("licon.5c")))

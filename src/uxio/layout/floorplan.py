@@ -5,15 +5,15 @@ row (nfets, then resistors and any other device outside an n-well) below it; col
 the k-th device of each row. Matched pairs are found in the
 block tree (two identical MOSFETs of one block that share a source, or are cross-coupled) and
 drawn as a common-centroid quad A B B A: each device is split into two parallel halves (nf/2
-fingers, or half-width fingers when nf is odd) placed in one row, so both devices share one
-centroid. A pair whose half finger would be too narrow is drawn as adjacent columns (A B).
+fingers) placed in one row, so both devices share one
+centroid. A pair of an odd finger count is drawn as adjacent columns (A B).
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
 
 from uxio.circuit.block import Block
-from uxio.kit.devices import Device, Mosfet, ParameterError
+from uxio.kit.devices import Device, Mosfet
 
 
 @dataclass(frozen=True)
@@ -62,14 +62,12 @@ def is_matched(a: FlatDevice, b: FlatDevice) -> bool:
 
 
 def half(d: Mosfet) -> Mosfet | None:
-    """A device of half the width that, twice in parallel, is d: nf/2 fingers when nf is even,
-    else nf fingers of half the width. None when a half finger is too narrow or off grid."""
+    """A device of half the width that, twice in parallel, is d: nf/2 fingers of the same
+    width. None for an odd nf: halving the finger width would draw another device (the
+    models pick their bin by finger width), which the finger check of LVS rejects."""
     if d.nf % 2 == 0:
-        return Mosfet(d.flavour, round(d.w_um / 2, 4), d.l_um, d.nf // 2, d.mult)
-    try:
-        return Mosfet(d.flavour, round(d.w_um / 2, 4), d.l_um, d.nf, d.mult)
-    except ParameterError:
-        return None
+        return Mosfet(d.flavour, round(d.w_um / 2, 4), d.l_um, d.nf // 2, d.mult, d.sd_um)
+    return None
 
 
 @dataclass(frozen=True)
@@ -111,8 +109,7 @@ def rows(devs: list[FlatDevice]) -> tuple[list[Slot], list[Slot], list[str]]:
                          f"W={h.w_um:g} nf={h.nf}")
         else:
             r += [(a, None), (mate, None)]
-            notes.append(f"{a.name}/{mate.name}: adjacent AB (a half finger would be under "
-                         "the minimum width)")
+            notes.append(f"{a.name}/{mate.name}: adjacent AB (nf={a.dev.nf} is odd)")
     return row["p"], row["n"], notes
 
 

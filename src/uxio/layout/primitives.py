@@ -10,7 +10,8 @@ from __future__ import annotations
 import gdstk
 
 from uxio.kit.devices import CapMimM3, Device, Mosfet, Pnp05v5, ResXhighPo
-from uxio.kit.rules import PNP_EMITTER_UM, PNP_GEOMETRY, r, snap, snap_up
+from uxio.kit.rules import (MOS_SD_END_UM, MOS_SD_INNER_UM, PNP_EMITTER_UM, PNP_GEOMETRY, r,
+                            snap, snap_up)
 from uxio.layout.geom import Box, Pin, Primitive, cut_positions, cuts, grow, rect, union
 
 # Width of the met1 bars (source, drain, gate, tap): wide enough for a via1 with its enclosure.
@@ -84,8 +85,7 @@ def mosfet(dev: Mosfet, name: str | None = None, guard_ring: bool = False) -> Pr
     n = dev.nf * dev.mult
     wf = snap(dev.w_um / dev.nf)
     l_um = dev.l_um
-    sd_in = LICON + 2 * r("licon.11")  # diffusion between two gates
-    sd_end = max(r("poly.7"), r("licon.11") + LICON + r("licon.5c"))
+    sd_in, sd_end = MOS_SD_INNER_UM, MOS_SD_END_UM  # the schematic's ad/as/pd/ps use the same
     pitch = l_um + sd_in
     gate_x = [snap(sd_end + k * pitch) for k in range(n)]
     diff = rect(cell, "diff", (0.0, 0.0, snap(gate_x[-1] + l_um + sd_end), wf))

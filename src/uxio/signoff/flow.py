@@ -4,8 +4,9 @@ Magic RC extraction, then the block's own benches re-run on the extracted netlis
 results.json of the block gets the schematic rows and the extracted rows side by side, the
 `area` row from the layout's bounding box and a `signoff` section; signoff.json holds the
 sign-off verdict alone. Everything is written under build/<config>/<block>/.
-The short form (CI) runs the extracted benches with the supply nets' resistance shorted
-(ideal_supplies); the full form runs on Magic's whole RC netlist.
+Both forms run the extracted benches on the whole RC netlist, supply rails and their
+resistance included, with every net's capacitance counted once (signoff.pex); the short form
+only has fewer bench points.
 """
 from __future__ import annotations
 
@@ -20,7 +21,7 @@ from uxio.configs import Config
 from uxio.datasheet import render as render_datasheet
 from uxio.signoff.drc import DrcResult, klayout_drc, magic_drc
 from uxio.signoff.lvs import LvsResult, lvs
-from uxio.signoff.pex import PexResult, pex
+from uxio.signoff.pex import R_MERGE_OHM, PexResult, pex
 from uxio.sim.ngspice import SimulationError
 from uxio.spec.results import Results, RowResult, results_dir, write_json_atomic
 from uxio.spec.table import row
@@ -29,38 +30,6 @@ from uxio.views.lef import write_lef
 from uxio.views.spice import netlist
 
 UM2_PER_MM2 = 1e6
-SUPPLIES = ("vdd", "vss")
-
-
-def ideal_supplies(text: str, supplies: tuple[str, ...] = SUPPLIES) -> str:
-    """Magic's RC netlist with the resistor networks of the supply nets (rails, well and
-    substrate ties: nearly all of its resistors) shorted, each into its port node. Every
-    capacitance and every signal net's resistance stays. The short form runs on this: the
-    full RC network of a supply made a bench several times slower, and a block drawing a few
-    uA drops nothing on it."""
-    def base(node: str) -> str:
-        return node.split(".", 1)[0]
-
-    def ideal(node: str) -> str:
-        return base(node) if base(node) in supplies else node
-
-    out = []
-    for line in text.splitlines():
-        f = line.split()
-        head = line[:1].upper()
-        if head == "R" and base(f[1]) == base(f[2]) and base(f[1]) in supplies:
-            continue
-        if head in ("R", "C"):
-            a, b = ideal(f[1]), ideal(f[2])
-            if a == b:
-                continue  # a capacitor between two pieces of one supply
-            line = " ".join([f[0], a, b, *f[3:]])
-        elif head == "X":
-            line = " ".join([f[0], *map(ideal, f[1:5]), *f[5:]])
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
 @dataclass(frozen=True)
 class Signoff:
     block: str
@@ -84,7 +53,8 @@ class Signoff:
     @property
     def clean(self) -> bool:
         return (self.magic.clean and self.klayout.clean and self.lvs.clean
-                and not self.extracted_failures and not self.extracted_error)
+                and not self.pex.net_errors() and not self.extracted_failures
+                and not self.extracted_error)
 
     def problems(self) -> list[str]:
         out = []
@@ -94,7 +64,10 @@ class Signoff:
         if not self.lvs.clean:
             out.append(f"LVS not clean: match={self.lvs.match_unique} property errors="
                        f"{self.lvs.property_errors} black boxes={list(self.lvs.black_boxes)} "
-                       f"pin mismatch={self.lvs.pin_mismatch} ({self.lvs.report})")
+                       f"pin mismatch={self.lvs.pin_mismatch} fingers="
+                       f"{list(self.lvs.finger_mismatch)} ({self.lvs.report})")
+        out += [f"RC netlist capacitance off the C-only extraction: {e}"
+                for e in self.pex.net_errors()]
         out += [f"extracted row fails the spec: {r}" for r in self.extracted_failures]
         if self.extracted_error:
             out.append(f"extracted benches failed: {self.extracted_error}")
@@ -148,9 +121,12 @@ def run(name: str, cfg: Config, form: str, build: Path, log=print) -> tuple[Sign
     log(f"{name}: DRC magic {m.errors}, klayout {k.errors}; area {lay.area_um2:.0f} um2")
     lv = lvs(gds, cell, sch, work)
     log(f"{name}: LVS {'clean' if lv.clean else 'NOT clean'} ({lv.report})")
-    rc = pex(gds, cell, work / "pex")
+    rc = pex(gds, cell, work / "pex", getattr(mod, "PEX_R_MERGE_OHM", R_MERGE_OHM))
+    worst, rel = rc.worst_net()
     log(f"{name}: RC extraction {rc.resistors} R, {rc.capacitors} C, "
-        f"{rc.total_c_f * 1e15:.0f} fF in all ({time.time() - t0:.0f} s)")
+        f"{rc.total_c_f * 1e15:.0f} fF in all (C-only {rc.c_only_total_c_f * 1e15:.0f} fF, "
+        f"Magic's RC {rc.magic_total_c_f * 1e15:.0f} fF; worst net {worst} {100 * rel:.1f}%) "
+        f"({time.time() - t0:.0f} s)")
 
     kept = _kept_schematic(out, form, netlist(blk))
     if kept is None:
@@ -162,9 +138,6 @@ def run(name: str, cfg: Config, form: str, build: Path, log=print) -> tuple[Sign
         schem = kept
 
     ext_net = Path(rc.netlist)
-    if form == "short":
-        ext_net = ext_net.with_name(f"{cell}_rc_ideal_supplies.spice")
-        ext_net.write_text(ideal_supplies(Path(rc.netlist).read_text()))
     log(f"{name}: {form} characterization on the extracted netlist {ext_net.name}")
     error = ""
     ext: Results | None = None
@@ -201,8 +174,10 @@ def _summary(so: Signoff) -> dict:
             "lvs_clean": so.lvs.clean, "lvs_match_unique": so.lvs.match_unique,
             "lvs_property_errors": so.lvs.property_errors,
             "lvs_black_boxes": list(so.lvs.black_boxes), "lvs_pin_mismatch": so.lvs.pin_mismatch,
+            "lvs_fingers": so.lvs.fingers, "lvs_finger_mismatch": list(so.lvs.finger_mismatch),
             "size_um": list(so.size_um), "area_mm2": so.area_mm2,
             "pex": {"resistors": so.pex.resistors, "capacitors": so.pex.capacitors,
-                    "total_c_f": so.pex.total_c_f,
-                    "supplies_ideal": so.extracted_netlist != so.pex.netlist},
+                    "total_c_f": so.pex.total_c_f, "c_only_total_c_f": so.pex.c_only_total_c_f,
+                    "magic_total_c_f": so.pex.magic_total_c_f,
+                    "worst_net": list(so.pex.worst_net()), "net_errors": so.pex.net_errors()},
             "clean": so.clean, "problems": so.problems()}

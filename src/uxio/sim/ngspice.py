@@ -25,6 +25,7 @@ from uxio.paths import REPO
 
 BENCHES = REPO / "benches"
 MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT_SPINIT = "sky130A/libs.tech/combined/spinit"
 
 
 class ToolError(RuntimeError):
@@ -50,6 +51,18 @@ def pdk_root() -> Path:
     if not lib.is_file():
         raise ToolError(f"PDK_ROOT={root} has no {MODEL_LIB}")
     return Path(root)
+
+
+def kit_spinit() -> str:
+    """The kit's ngspice settings (libs.tech/combined/spinit), read where they lie. Its
+    `ngbehavior=hsa` makes a device of nf fingers pick its model bin by the finger width
+    W/nf, as the kit characterized them: without it a 40 um nf=8 device was binned as one
+    40 um finger and gave 4.6% more current than the eight 5 um fingers the layout draws
+    (and Magic extracts); with it the two agree exactly."""
+    path = pdk_root() / KIT_SPINIT
+    if not path.is_file():
+        raise ToolError(f"PDK_ROOT has no {KIT_SPINIT}")
+    return path.read_text()
 
 
 def model_lib_line(corner: str) -> str:
@@ -96,9 +109,11 @@ def run_deck(deck: str, label: str, expect: int, workdir: Path | None = None,
     with tempfile.TemporaryDirectory(prefix="uxio_", dir=workdir) as tmp:
         path = Path(tmp) / "bench.cir"
         path.write_text(deck)
-        # ngspice-45 resets OpenMP to `num_threads` (default 2) at every circuit setup; it reads
-        # this file before the deck. Two 2-thread processes on 2 CPUs busy-wait on each other.
-        (Path(tmp) / ".spiceinit").write_text("set num_threads=1\n")
+        # ngspice reads this file before the deck. The kit's own settings come first, as the
+        # kit means its models to be run (see kit_spinit); then one OpenMP thread: ngspice-45
+        # resets OpenMP to `num_threads` (default 2) at every circuit setup, and two 2-thread
+        # processes on 2 CPUs busy-wait on each other.
+        (Path(tmp) / ".spiceinit").write_text(kit_spinit() + "set num_threads=1\n")
         try:
             proc = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp, capture_output=True,
                                   text=True, timeout=timeout_s,
