@@ -194,8 +194,9 @@ def plots(res: dict, folder: Path) -> list[Path]:
     a.legend(fontsize=7)
     corners = list(dict.fromkeys(p["corner"] for p in pts))
     for t in sorted({p["temp_c"] for p in pts}):
-        b.plot(corners, [max(p["i_ua"] for p in pts if p["corner"] == k and p["temp_c"] == t)
-                         for k in corners], "o", label=f"{t:g} C")
+        ks = [k for k in corners if any(p["corner"] == k and p["temp_c"] == t for p in pts)]
+        b.plot(ks, [max(p["i_ua"] for p in pts if p["corner"] == k and p["temp_c"] == t)
+                    for k in ks], "o", label=f"{t:g} C")
     b.axhline(row("ctcomp_current").max, color="r", lw=1, label="limit")
     b.set_ylabel("supply current, worst over VDD (uA)")
     b.set_title("Current vs corner")
