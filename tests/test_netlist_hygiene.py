@@ -43,11 +43,12 @@ def test_a_variant_child_gets_its_own_name():
 
 
 def _deck(blocks: dict, files: list[Path]) -> str:
-    """Every block instantiated with its signal ports tied to mid-supply through 1 Gohm; the
-    quiescent current of each block is printed from its own supply."""
+    """Every block instantiated with its signal ports tied low through 1 Gohm, its supplies at
+    0.1 V: too low for any latch to have gain, so the operating point is unique (at 1.8 V the
+    latches' two states gave two answers); the leakage of each block, which follows every
+    device's size, is printed from its own supply."""
     lines = ["* all blocks in one deck", model_lib_line("tt")]
     lines += [f".include {f}" for f in files]
-    lines.append("Vmid mid 0 0.9")
     for name, blk in blocks.items():
         nets = []
         for p in blk.ports:
@@ -55,10 +56,10 @@ def _deck(blocks: dict, files: list[Path]) -> str:
                 nets.append("0")
             elif p.startswith("vdd"):
                 nets.append(f"{name}_{p}")
-                lines.append(f"V{name}_{p} {name}_{p} 0 1.8")
+                lines.append(f"V{name}_{p} {name}_{p} 0 0.1")
             else:
                 nets.append(f"{name}_{p}")
-                lines.append(f"R{name}_{p} {name}_{p} mid 1e9")
+                lines.append(f"R{name}_{p} {name}_{p} 0 1e9")
         lines.append(f"X{name} {' '.join(nets)} {blk.cell_name}")
     lines += [".control", "op"]
     keys = [f"{name}_{p}" for name, blk in blocks.items() for p in blk.ports if p.startswith("vdd")]
