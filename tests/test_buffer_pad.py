@@ -108,3 +108,14 @@ def test_leakage_short_form_within_aim():
     for r in res:
         assert r["leak_ua"] <= 0.8, r
         assert r["i_pad_high_ua"] > 0        # current flows into a pad held at VDDIO
+
+
+def test_rows_and_slew_from_the_short_form(short):
+    leak = bp.run_leakage(CFG, bp.leakage_points(CFG, "short")[:1], BUILD)
+    rws, figs = bp.rows(short, leak)
+    assert [r.id for r in rws] == ["overstress", "vd_spike", "leakage"]
+    assert rws[1].pass_ and rws[2].pass_
+    assert {f.name for f in figs} >= {"overstress during the VDDIO ramp 1.8 -> 3.6 V"}
+    # the slowest point with every leg on still edges faster than 0.4 V/ns x 1.25 in both modes
+    ss = short[1]
+    assert all(ss[f"sr_{e}_{m}_v_per_ns"] >= 0.5 for e in ("rise", "fall") for m in ("36", "18"))

@@ -18,6 +18,7 @@ from uxio.circuit.vddio_detector import VddioDetector
 from uxio.char._common import write_netlist
 from uxio.kit.devices import Mosfet, require
 from uxio.sim.ngspice import Job, model_lib_line, render, run_jobs
+from uxio.spec.results import Figure, RowResult
 
 OXIDE_PAIRS = ("GS", "GD", "GB", "DS")
 JUNCTION_PAIRS = ("DB", "SB")
@@ -114,6 +115,22 @@ def worst_pairs(pairs: Sequence[Pair], uniq: Sequence[tuple[str, str]], recs: Se
         rows.append({"device": p.device, "pair": p.pair, "class": p.cls, "v": r["v"],
                      "t_s": r["t"]})
     return sorted(rows, key=lambda r: -r["v"])
+
+
+def slew_lines(pad: str, starts: Mapping[str, tuple[float, float]]) -> str:
+    """First 20-80 % rise of the pad after each start time, and the first fall after that
+    rise, per named mode: '@@ trM .. tfM ..' for every mode M (seconds)."""
+    lines, rec = [], []
+    for m, (t0, v) in starts.items():
+        lo, hi = 0.2 * v, 0.8 * v
+        lines += [f"meas tran tr{m} trig v({pad}) val={lo:.6g} td={t0:.6g} rise=1 "
+                  f"targ v({pad}) val={hi:.6g} td={t0:.6g} rise=1",
+                  f"meas tran th{m} when v({pad})={hi:.6g} td={t0:.6g} rise=1",
+                  f"meas tran tf{m} trig v({pad}) val={hi:.6g} td=$&th{m} fall=1 "
+                  f"targ v({pad}) val={lo:.6g} td=$&th{m} fall=1"]
+        rec.append(f"tr{m} $&tr{m} tf{m} $&tf{m}")
+    lines.append(f'echo "@@ {" ".join(rec)}"')
+    return "\n".join(lines)
 
 
 def vd_spike_lines(vd: str, settle: tuple[float, float], window: tuple[float, float]) -> str:
@@ -254,6 +271,7 @@ class Stimulus:
         ph: dict[str, float] = {}
         n_up = int(round(POWER_UP_S / ui))
         bits += [0] * n_up; oe += [0] * n_up
+        ph["mode18"] = (len(bits) * ui, (len(bits) + 5) * ui)
         bits += [0, 1, 0, 1, 0]; oe += [1] * 5            # 1.8 V mode
         t_r0 = len(bits) * ui
         ph["ramp_up"] = (t_r0, t_r0 + self.ramp_s + 100e-9)
@@ -333,19 +351,26 @@ def transient_job(point: PadPoint, dut: PadSide, net: Path, sub: str,
     ph = w["phases"]
     meas, uniq = measure_lines(pairs, [ph[k] for k in WINDOWS])
     meas += "\n" + vd_spike_lines("vd", ph["settle"], ph["prbs"])
+    meas += "\n" + slew_lines("pad", {"36": (ph["prbs"][0], point.vddio_v),
+                                        "18": (ph["mode18"][0], MODE_LO_V)})
     deck = render("buffer_overstress.cir", models=model_lib_line(point.corner), netlist=net,
                   temp_c=point.temp_c, circuit=circ, tstep_s=200e-12, tstop_s=w["t_stop"],
                   measure=meas)
-    return TransientJob(point, deck, tuple(pairs), tuple(uniq), len(uniq) * len(WINDOWS) + 1)
+    return TransientJob(point, deck, tuple(pairs), tuple(uniq), len(uniq) * len(WINDOWS) + 2)
 
 
 def parse_transient(job: TransientJob, recs: Sequence[dict]) -> dict:
     """Worst pairs per window and class, and VD's spike (mV)."""
     vd = next(r for r in recs if "vd0" in r)
+    sr = next(r for r in recs if "tr36" in r)
     prs = [r for r in recs if "k" in r]
     out: dict = {**job.point.as_dict(), "label": job.point.label,
                  "vd0_v": vd["vd0"],
-                 "vd_spike_mv": 1e3 * max(vd["vdmax"] - vd["vd0"], vd["vd0"] - vd["vdmin"])}
+                 "vd_spike_mv": 1e3 * max(vd["vdmax"] - vd["vd0"], vd["vd0"] - vd["vdmin"]),
+                 # 20-80 % slew with every leg on (the bench's code), 3.6 and 1.8 V modes
+                 **{f"sr_{e}_{m}_v_per_ns": 0.6 * v / sr[f"t{e[0]}{m}"] * 1e-9
+                    for m, v in (("36", job.point.vddio_v), ("18", MODE_LO_V))
+                    for e in ("rise", "fall")}}
     for w, name in enumerate(WINDOWS):
         rows = worst_pairs(job.pairs, job.uniq, prs, w)
         for cls in ("oxide", "junction", "well"):
@@ -355,10 +380,12 @@ def parse_transient(job: TransientJob, recs: Sequence[dict]) -> dict:
 
 
 def run_transients(cfg, pts: Sequence[PadPoint], build: Path, dut: PadSide | None = None,
-                   what: str = "pad side") -> list[dict]:
+                   what: str = "pad side", legs: int = 2) -> list[dict]:
+    """legs: how many of legs b, c switch with leg a (2 = the slow corners' code)."""
     dut = dut or PadSide()
     net, sub = write_netlist(dut, build / cfg.name / "buffer_pad")
-    jobs = [transient_job(p, dut, net, sub, load_f=cfg.load_f) for p in pts]
+    jobs = [transient_job(p, dut, net, sub, Stimulus(vddio_v=p.vddio_v, vddi_v=p.vddi_v,
+                                                     legs=legs), cfg.load_f) for p in pts]
     recs = run_jobs([Job(j.point.label, j.deck, j.expect) for j in jobs], what)
     return [parse_transient(j, r) for j, r in zip(jobs, recs)]
 
@@ -396,3 +423,38 @@ def run_leakage(cfg, pts: Sequence[PadPoint], build: Path, dut: PadSide | None =
                     "i_pad_low_ua": 1e6 * r["i_lo"],
                     "leak_ua": 1e6 * max(abs(r["i_hi"]), abs(r["i_lo"]))})
     return out
+
+
+# --- rows ----------------------------------------------------------------------------------------
+def rows(tran: Sequence[dict], leak: Sequence[dict]) -> tuple[list[RowResult], list[Figure]]:
+    """The overstress, leakage and vd_spike rows from run_transients / run_leakage results at
+    VDDIO 3.6 V (what char/buffer.py puts in results.json), and the figures beside them: the
+    junction and well columns, and the mode ramps (VDDIO 1.8 <-> 3.6 V) reported apart."""
+    t36 = [r for r in tran if abs(r["vddio_v"] - 3.6) < 1e-9]
+    l36 = [r for r in leak if abs(r["vddio_v"] - 3.6) < 1e-9]
+    out, figs = [], []
+    if t36:
+        def worst(key: str) -> tuple[dict, dict]:
+            r = max(t36, key=lambda x: x[key][0]["v"])
+            return r, r[key][0]
+        r, w = worst("steady_oxide")
+        out.append(RowResult("overstress", round(w["v"], 4), "V", {
+            **{k: r[k] for k in ("corner", "vddi_v", "temp_c", "vddio_v")},
+            "device": w["device"], "pair": w["pair"], "t_s": w["t_s"]}))
+        for key, name in (("steady_junction", "junction pair, worst (kit *_05v5 rating 5.5 V)"),
+                          ("steady_well", "well to substrate / deep n-well, worst"),
+                          ("ramp_up_oxide", "overstress during the VDDIO ramp 1.8 -> 3.6 V"),
+                          ("ramp_down_oxide", "overstress during the VDDIO ramp 3.6 -> 1.8 V")):
+            r, w = worst(key)
+            figs.append(Figure(name, round(w["v"], 4), "V", {
+                **{k: r[k] for k in ("corner", "vddi_v", "temp_c")}, "device": w["device"],
+                "pair": w["pair"], "t_s": w["t_s"]}))
+        r = max(t36, key=lambda x: x["vd_spike_mv"])
+        out.append(RowResult("vd_spike", round(r["vd_spike_mv"], 2), "mV",
+                             {k: r[k] for k in ("corner", "vddi_v", "temp_c", "vddio_v")}))
+    if l36:
+        r = max(l36, key=lambda x: x["leak_ua"])
+        out.append(RowResult("leakage", round(r["leak_ua"], 4), "uA", {
+            **{k: r[k] for k in ("corner", "vddi_v", "temp_c", "vddio_v")},
+            "pad": "0 V" if abs(r["i_pad_low_ua"]) >= abs(r["i_pad_high_ua"]) else "VDDIO"}))
+    return out, figs
