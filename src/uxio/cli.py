@@ -18,7 +18,7 @@ from uxio.kit.devices import ParameterError
 from uxio.paths import REPO, check_checkout
 from uxio.sim.ngspice import SimulationError, ToolError, pdk_root, render, require_tool
 from uxio.spec import table
-from uxio.spec.check import check, failed, open_figures
+from uxio.spec.check import check, open_figures
 from uxio.spec.results import load_all, results_dir, write_json_atomic
 from uxio.views.spice import netlist
 
@@ -172,9 +172,11 @@ def cmd_check(args: argparse.Namespace) -> int:
     print(f"spec check: {n['PASS']} passed, {n['FAIL']} failed, {n['NOT MEASURED']} not measured")
     items = open_list(config, release=args.release)
     print_open(items, config)
-    if args.release:
+    # An unmet figure is an open item, not a broken run: the main job and CI print the list and
+    # go on; --strict (and a release) fail while it holds a row.
+    if args.release or args.strict:
         return 1 if items else 0
-    return 1 if failed(verdicts, args.strict) else 0
+    return 0
 
 
 RELEASE_TAG = re.compile(r"^v(\d+)\.(\d+)$")
@@ -375,7 +377,7 @@ def parser() -> argparse.ArgumentParser:
     s = sub.add_parser("check", help="hold all results against the specification; "
                        "ends with the one list of open figures")
     s.add_argument("--config", default="default")
-    s.add_argument("--strict", action="store_true", help="a NOT MEASURED row also fails")
+    s.add_argument("--strict", action="store_true", help="exit 1 while the open-figures list holds a row")
     s.add_argument("--release", action="store_true",
                    help="fail unless the open list (with full-form results) is empty")
     s.set_defaults(func=cmd_check)

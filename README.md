@@ -52,7 +52,8 @@ rows below the 20% margin target (LOW MARGIN), blocks not run, laid-out blocks w
 figures or with sign-off problems, results of an older netlist (STALE). Margin is the distance
 from the worst value to the limit over the limit (over half the window for a min..max row such
 as duty cycle; the detector's count of correct points has no margin: all 45 or fail).
-`uxio check` fails only on a FAIL (`--strict` also on NOT MEASURED).
+`uxio check` exits 0 with rows open (CI prints the list and goes on); `uxio check --strict` exits 1
+while the list holds a row, and `make release` refuses.
 
     make release [VERSION=vX.Y]
 
