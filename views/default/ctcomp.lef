@@ -6,14 +6,14 @@ MACRO ctcomp
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN ctcomp 0 0 ;
-  SIZE 78.090 BY 49.360 ;
+  SIZE 79.940 BY 49.760 ;
   SYMMETRY X Y ;
   PIN inn
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.000 31.945 0.320 32.205 ;
+        RECT 0.000 32.345 0.320 32.605 ;
     END
   END inn
   PIN inp
@@ -21,7 +21,7 @@ MACRO ctcomp
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.000 32.345 0.320 32.605 ;
+        RECT 0.000 32.745 0.320 33.005 ;
     END
   END inp
   PIN out
@@ -29,7 +29,7 @@ MACRO ctcomp
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.000 32.745 0.320 33.005 ;
+        RECT 0.000 33.145 0.320 33.405 ;
     END
   END out
   PIN pb
@@ -37,7 +37,7 @@ MACRO ctcomp
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.000 6.475 0.320 6.735 ;
+        RECT 0.000 20.020 0.320 20.280 ;
     END
   END pb
   PIN vdd
@@ -45,7 +45,7 @@ MACRO ctcomp
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 6.075 0.320 6.335 ;
+        RECT 0.000 20.420 0.320 20.680 ;
     END
   END vdd
   PIN vss
@@ -53,16 +53,16 @@ MACRO ctcomp
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 5.675 0.320 5.935 ;
+        RECT 0.000 19.620 0.320 19.880 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 78.090 49.360 0.000 49.360 0.000 0.000 78.090 0.000 ;
+      POLYGON 79.940 49.760 0.000 49.760 0.000 0.000 79.940 0.000 ;
     LAYER met1 ;
-      POLYGON 0.000 31.805 0.000 6.875 0.460 6.875 0.460 5.535 0.000 5.535 0.000 0.000 78.090 0.000 78.090 49.360 0.000 49.360 0.000 33.145 0.460 33.145 0.460 31.805 ;
+      POLYGON 0.000 32.205 0.000 20.820 0.460 20.820 0.460 19.480 0.000 19.480 0.000 0.000 79.940 0.000 79.940 49.760 0.000 49.760 0.000 33.545 0.460 33.545 0.460 32.205 ;
     LAYER met2 ;
-      POLYGON 78.090 49.360 0.000 49.360 0.000 0.000 78.090 0.000 ;
+      POLYGON 79.940 49.760 0.000 49.760 0.000 0.000 79.940 0.000 ;
   END
 END ctcomp
 

@@ -14,6 +14,7 @@ GRID_UM = 0.005  # x.1b: every vertex on the 5 nm manufacturing grid
 # GDS (layer, datatype) for each drawing layer we use.
 LAYERS: dict[str, tuple[int, int]] = {
     "nwell": (64, 20),
+    "dnwell": (64, 18),
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),

@@ -14,6 +14,7 @@ from dataclasses import dataclass
 
 from uxio.circuit.block import Block
 from uxio.kit.devices import Device, Mosfet
+from uxio.layout.arrays import Style
 
 
 @dataclass(frozen=True)
@@ -23,6 +24,7 @@ class FlatDevice:
     name: str
     dev: Device
     nets: tuple[tuple[str, str], ...]
+    style: Style = Style()  # rings of a MOSFET (layout.arrays)
 
     def net(self, pin: str) -> str:
         return dict(self.nets)[pin]
@@ -103,8 +105,10 @@ def rows(devs: list[FlatDevice]) -> tuple[list[Slot], list[Slot], list[str]]:
         h = half(a.dev)
         if h is not None:
             q = len(notes)
-            r += [(FlatDevice(a.name + "a", h, a.nets), q), (FlatDevice(mate.name + "a", h, mate.nets), q),
-                  (FlatDevice(mate.name + "b", h, mate.nets), q), (FlatDevice(a.name + "b", h, a.nets), q)]
+            r += [(FlatDevice(a.name + "a", h, a.nets, a.style), q),
+                  (FlatDevice(mate.name + "a", h, mate.nets, mate.style), q),
+                  (FlatDevice(mate.name + "b", h, mate.nets, mate.style), q),
+                  (FlatDevice(a.name + "b", h, a.nets, a.style), q)]
             notes.append(f"{a.name}/{mate.name}: common-centroid ABBA, halves of "
                          f"W={h.w_um:g} nf={h.nf}")
         else:

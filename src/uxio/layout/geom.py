@@ -30,11 +30,17 @@ class Primitive:
 
     cell: gdstk.Cell
     pins: tuple[Pin, ...]
+    # met2 straps inside the device (net = device pin): a router's stub of that pin sits on
+    # one of them, a stub of another pin keeps clear of them
+    straps: tuple[Pin, ...] = ()
+    # the area no other device may enter (wider than the drawing: deep n-well spacing)
+    keepout: Box | None = None
 
     @property
     def bbox(self) -> Box:
         (x0, y0), (x1, y1) = self.cell.bounding_box()
-        return (snap(x0), snap(y0), snap(x1), snap(y1))
+        box = (snap(x0), snap(y0), snap(x1), snap(y1))
+        return union(box, self.keepout) if self.keepout else box
 
     def pin(self, net: str, layer: str = "met1") -> Pin:
         """The pin of net on layer (a net has one pin per layer)."""

@@ -13,6 +13,7 @@ from uxio.kit.devices import CapMimM3, Device, Mosfet, Pnp05v5, ResXhighPo
 from uxio.kit.rules import (MOS_SD_END_UM, MOS_SD_INNER_UM, PNP_EMITTER_UM, PNP_GEOMETRY, r,
                             snap, snap_up)
 from uxio.layout.geom import Box, Pin, Primitive, cut_positions, cuts, grow, rect, union
+from uxio.layout.route import END_UM, PITCH_UM
 
 # Width of the met1 bars (source, drain, gate, tap): wide enough for a via1 with its enclosure.
 BAR_UM = snap_up(r("via.1a") + 2 * r("via.4a"))
@@ -196,26 +197,63 @@ def res_xhigh_po(dev: ResXhighPo, name: str | None = None) -> Primitive:
     rect(cell, "urpm", urpm)
     pins = [Pin(net, "met1", rect(cell, "met1", union(*boxes))) for net, boxes in heads.items()]
     clear = grow(union(urpm, grow(body, r("poly.9"))), LICON / 2)
+    # Room inside the ring for the stubs of the heads and of the column partner's pins (the
+    # ring's sides bound how far a router may extend the heads).
+    need = 8 * PITCH_UM + 2 * END_UM
+    if clear[2] - clear[0] < need:
+        extra = snap_up((need - (clear[2] - clear[0])) / 2)
+        clear = (clear[0] - extra, clear[1], clear[2] + extra, clear[3])
     _, t_m1, _ = _ring(cell, clear, LICON, n_type=False)
     return Primitive(cell, (*pins, Pin("b", "met1", t_m1)))
 
 
+CAPM_TO_M3_UM = 1.4   # capm to unrelated met3 (Magic capm.11: 1.34; bottom plates 1.2: capm.2b)
+CAP_PIN_H_UM = 0.6   # height of the via stacks and met1 pin bars above the plate
+CAP_KEEPOUT_UM = 0.7  # half the bottom-plate spacing (capm.2b) around the cap
+
+
+def _via_stack(cell: gdstk.Cell, box: Box, top: str) -> None:
+    """Cuts from met1 up to `top` (met3 or met4) filling box; every metal drawn as box (met1 is
+    the pin bar)."""
+    for metal in ("met1", "met2", "met3") + (("met4",) if top == "met4" else ()):
+        rect(cell, metal, box)
+    cuts(cell, "via1", grow(box, -r("via.5a")), r("via.1a"), r("via.2"))
+    cuts(cell, "via2", grow(box, -r("via2.5")), r("via2.1a"), r("via2.2"))
+    if top == "met4":
+        cuts(cell, "via3", grow(box, -r("via3.5")), r("via3.1"), r("via3.2"))
+
+
 def cap_mim_m3(dev: CapMimM3, name: str | None = None) -> Primitive:
-    """mult MiM plates (capm over one met3 bottom plate), top plates tied in met4 (pin c0);
-    the bottom plate's pin c1 is a met3 strip on the right."""
+    """mult MiM plates in a near-square grid (capm over one met3 bottom plate), top plates tied
+    by one met4 sheet. Both terminals come down to met1 pin bars above the grid (the routing
+    channel's side): c1 (bottom plate) through a met3 tab of the plate at the left, c0 (top)
+    through a met4 tab onto a met3 island at the right, a capm.11 spacing clear of the plates."""
     cell = gdstk.Cell(name or f"cap_mim_m3_w{_num(dev.w_um)}_l{_num(dev.l_um)}_m{dev.mult}")
+    cols = max(1, round(dev.mult ** 0.5))
+    rows = -(-dev.mult // cols)
     tops = []
     for k in range(dev.mult):
-        x0 = snap(k * (dev.w_um + r("capm.2a")))
-        capm = rect(cell, "capm", (x0, 0.0, x0 + dev.w_um, dev.l_um))
+        x0 = snap((k % cols) * (dev.w_um + r("capm.2a")))
+        y0 = snap((k // cols) * (dev.l_um + r("capm.2a")))
+        capm = rect(cell, "capm", (x0, y0, x0 + dev.w_um, y0 + dev.l_um))
         tops.append(cuts(cell, "via3", grow(capm, -r("capm.4")), r("via3.1"), r("via3.2")))
-    plate = grow(union(*tops), r("capm.4"))  # = the capm union
-    c0 = rect(cell, "met4", grow(union(*tops), r("m4.3")))
-    m3 = grow(union(plate, (0.0, 0.0, snap(dev.mult * (dev.w_um + r("capm.2a")) - r("capm.2a")),
-                            dev.l_um)), r("capm.3"))
-    rect(cell, "met3", m3)
-    c1 = rect(cell, "met3", (m3[2], m3[1], m3[2] + r("m3.1"), m3[3]))
-    return Primitive(cell, (Pin("c0", "met4", c0), Pin("c1", "met3", c1)))
+    grid = (0.0, 0.0, snap(cols * (dev.w_um + r("capm.2a")) - r("capm.2a")),
+            snap(rows * (dev.l_um + r("capm.2a")) - r("capm.2a")))
+    sheet = rect(cell, "met4", grow(union(*tops), r("m4.3")))
+    m3 = rect(cell, "met3", grow(grid, r("capm.3")))
+    y_pin = snap(grid[3] + CAPM_TO_M3_UM)
+    tab_w = snap_up(max(1.0, r("capm.1")))
+    c1_box = (m3[0], y_pin, snap(m3[0] + tab_w), snap(y_pin + CAP_PIN_H_UM))
+    rect(cell, "met3", (m3[0], m3[3] - r("m3.1"), c1_box[2], c1_box[3]))
+    _via_stack(cell, c1_box, "met3")
+    c0_box = (snap(max(sheet[2], c1_box[2] + 2.0) - tab_w), y_pin, snap(max(sheet[2], c1_box[2] + 2.0)),
+              snap(y_pin + CAP_PIN_H_UM))
+    rect(cell, "met4", (min(c0_box[0], sheet[2] - r("m4.1")), sheet[3] - r("m4.1"), c0_box[2],
+                        sheet[3]))
+    rect(cell, "met4", (c0_box[0], sheet[3] - r("m4.1"), c0_box[2], c0_box[3]))
+    _via_stack(cell, c0_box, "met4")
+    keep = grow(union(m3, c1_box, c0_box), CAP_KEEPOUT_UM)
+    return Primitive(cell, (Pin("c0", "met1", c0_box), Pin("c1", "met1", c1_box)), (), keep)
 
 
 def pnp_05v5(dev: Pnp05v5, name: str | None = None) -> Primitive:

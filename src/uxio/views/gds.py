@@ -8,6 +8,10 @@ extended in met1 to the stub, never closer than a spacing to other metal of its 
 on the net's track in the channel (layout.route). Nets in several tiers meet on met2 spines
 at the left edge; port tracks run to x=0 where the pin shape and label sit. The result is
 one flat top cell whose lower-left corner is the origin; the LEF view reads the same object.
+Wide MOSFETs (mult > 1, W >= 40 um or fingers over 10 um), n-type devices whose body is not
+the ground and devices on the pad are drawn by layout.arrays (strapped rows, guard rings,
+isolated p-wells, second rings); a strapped device's stubs sit on its straps. Devices with a
+keepout (deep n-wells, MiM plates) keep their neighbours at the keepout's distance.
 """
 from __future__ import annotations
 
@@ -18,12 +22,13 @@ from pathlib import Path
 import gdstk
 
 from uxio.circuit.block import Block
-from uxio.kit.devices import Device
+from uxio.kit.devices import Device, Mosfet
 from uxio.kit.rules import LAYERS, r, snap, snap_up
 from uxio.layout.geom import Box, Pin, Primitive, rect, union
 from uxio.layout.floorplan import Column, FlatDevice, columns, flatten
+from uxio.layout.arrays import Style, mos_array
 from uxio.layout.primitives import primitive
-from uxio.layout.route import END_UM, PITCH_UM, Span, assign_tracks, pin, stub, track
+from uxio.layout.route import END_UM, PITCH_UM, WIRE_UM, Span, assign_tracks, pin, stub, track
 
 # Space between the device boxes of neighbouring columns: the widest same-layer spacing
 # among implants, threshold adjusts, diffusion and poly (nsd.1 dominates).
@@ -34,6 +39,11 @@ PIN_LEN_UM = snap_up(2 * END_UM)
 # Between tiers: a p row's n-well and implants against the next tier's n row.
 TIER_GAP_UM = snap_up(max(ROW_GAP_UM, r("nsd.1")))
 EPS = 1e-6
+WIRE_HALF_UM = WIRE_UM / 2
+RING_W_UM = 40.0  # a MOSFET this wide (or with mult > 1) is an array in a guard ring
+FINGER_RING_UM = 10.0
+GROUND = "vss"
+WELL_SUPPLIES = ("vddio", "vddi", "vdd")  # the first port of these ties deep n-well rings
 CHANNEL_GUESS_UM = 4.0  # a typical channel height, only used to choose the tier count
 
 
@@ -117,13 +127,11 @@ def layout(block: Block, name: str | None = None, tiers: int | None = None) -> B
     if isinstance(block, StrongArm):
         return strongarm.layout(block, name)
     cell = gdstk.Cell(name or block.cell_name)
-    cols, matched = columns(flatten(block))
-    prims: dict[Device, Primitive] = {}
+    cols, matched = columns(styled(block, flatten(block)))
+    prims: dict[tuple[Device, Style], Primitive] = {}
 
     def prim(fd: FlatDevice) -> Primitive:
-        if fd.dev not in prims:
-            prims[fd.dev] = primitive(fd.dev)
-        return prims[fd.dev]
+        return device_primitive(fd, prims)
 
     def height(fd: FlatDevice | None) -> float:
         return 0.0 if fd is None else prim(fd).bbox[3] - prim(fd).bbox[1]
@@ -213,8 +221,56 @@ def layout(block: Block, name: str | None = None, tiers: int | None = None) -> B
 
     cell.flatten()
     (bx0, by0), (bx1, by1) = cell.bounding_box()
-    return _finish(cell, pins, (snap(bx0), snap(by0), snap(bx1), snap(by1)), tuple(matched),
-                   devices)
+    bbox = union((snap(bx0), snap(by0), snap(bx1), snap(by1)), *(b for _, b in devices))
+    return _finish(cell, pins, bbox, tuple(matched), devices)
+
+
+def style_of(fd: FlatDevice, ports: tuple[str, ...]) -> Style:
+    """How a MOSFET is drawn: an nfet whose body is not the ground sits in an isolated p-well,
+    a device on the pad gets a second ring, a wide one (or mult > 1) a guard ring."""
+    d = fd.dev
+    if not isinstance(d, Mosfet):
+        return Style()
+    iso = d.polarity == "n" and GROUND in ports and fd.net("b") != GROUND
+    pad = "pad" in (fd.net("d"), fd.net("s"))
+    outer = pad and (GROUND in ports if d.polarity == "p" or iso else _well_supply(ports) is not None)
+    # a finger taller than FINGER_RING_UM keeps its far end within the latch-up distance
+    # (LU.2/LU.3: 15 um to a tap) only with a ring round it
+    ring = (iso or outer or d.mult > 1 or d.w_um >= RING_W_UM
+            or d.w_um / d.nf > FINGER_RING_UM)
+    return Style(ring, iso, outer)
+
+
+def _well_supply(ports: tuple[str, ...]) -> str | None:
+    return next((p for p in WELL_SUPPLIES if p in ports), None)
+
+
+def styled(block: Block, devs: list[FlatDevice]) -> list[FlatDevice]:
+    """The devices with their drawing style and the nets of their extra rings (w: the well
+    supply, sub: the ground)."""
+    out = []
+    for fd in devs:
+        st = style_of(fd, block.ports)
+        extra: tuple[tuple[str, str], ...] = ()
+        if st.iso or (st.outer and fd.dev.polarity == "n"):
+            w = _well_supply(block.ports)
+            if w is None:
+                raise ValueError(f"{block.cell_name}: {fd.name} needs a well supply port "
+                                 f"({', '.join(WELL_SUPPLIES)}) for its n-well ring")
+            extra += (("w", w),)
+        if st.outer and (fd.dev.polarity == "p" or st.iso):
+            extra += (("sub", GROUND),)
+        out.append(FlatDevice(fd.name, fd.dev, fd.nets + extra, st))
+    return out
+
+
+def device_primitive(fd: FlatDevice, cache: dict) -> Primitive:
+    key = (fd.dev, fd.style)
+    if key not in cache:
+        st = fd.style
+        cache[key] = (mos_array(fd.dev, st) if isinstance(fd.dev, Mosfet) and st.ring
+                      else primitive(fd.dev))
+    return cache[key]
 
 
 def _place_columns(cols: list[Column], widths: list[float], x: float, prim) -> list:
@@ -225,7 +281,7 @@ def _place_columns(cols: list[Column], widths: list[float], x: float, prim) -> l
     prev_body: str | None = None
     for col, inner in zip(cols, widths):
         if col.p is not None:
-            body = col.p.net("b")
+            body = _well_key(col.p)
             if prev_body is not None and body != prev_body:
                 x += snap_up(r("nwell.2a") - COL_GAP_UM)
             prev_body = body
@@ -245,35 +301,72 @@ def _stubs(block: Block, placed: list):
     """Stubs: one per net and column, at an x every bar of the net can be extended to (if the
     bars' reaches do not overlap, one per device); placed earliest-deadline first. Returns
     the stubs of each column and each net's leftmost and rightmost stub x."""
-    reach = {pl.fd.dev: _reach(pl.prim) for _, _, _, ps in placed for pl in ps}
+    reach = {id(pl.prim): _reach(pl.prim) for _, _, _, ps in placed for pl in ps}
     col_stubs: list[list[tuple[str, float, list[tuple[_Placed, Box]]]]] = []
     lo: dict[str, float] = {}
     hi: dict[str, float] = {}
     for col, x0, inner, ps in placed:
-        want: dict[str, list[tuple[tuple[_Placed, Box], float, float]]] = {}
+        # A strapped device's nets are grouped on their own: their stub sits on a strap.
+        want: dict[tuple[str, int], list[tuple[tuple[_Placed, Box], float, float]]] = {}
+        seats: dict[tuple[str, int], list[float]] = {}
         for pl in ps:
-            for pin_, bar, a, b in reach[pl.fd.dev]:
-                want.setdefault(pl.fd.net(pin_), []).append(
+            strapped = {p.net for p in pl.prim.straps}
+            for pin_, bar, a, b in reach[id(pl.prim)]:
+                net = pl.fd.net(pin_)
+                key = (net, id(pl) if pl.prim.straps else 0)
+                want.setdefault(key, []).append(
                     ((pl, bar), max(a + pl.dx, x0) + END_UM, min(b + pl.dx, x0 + inner) - END_UM))
-        groups: list[tuple[str, float, float, list[tuple[_Placed, Box]]]] = []
-        for net, bars in want.items():
+                if pin_ in strapped:
+                    seats[key] = sorted({snap((st.box[0] + st.box[2]) / 2 + pl.dx)
+                                         for st in pl.prim.straps if st.net == pin_})
+        groups: list[tuple[str, float, float, list[tuple[_Placed, Box]], list[float] | None]] = []
+        for key, bars in want.items():
+            net = key[0]
             a, b = max(x[1] for x in bars), min(x[2] for x in bars)
-            if a <= b:
-                groups.append((net, a, b, [x[0] for x in bars]))
+            if a <= b or key in seats:
+                groups.append((net, a, b, [x[0] for x in bars], seats.get(key)))
             else:
-                groups += [(net, x[1], x[2], [x[0]]) for x in bars]
+                groups += [(net, x[1], x[2], [x[0]], None) for x in bars]
         stubs, last = [], -math.inf
-        for net, a, b, bars in sorted(groups, key=lambda g: (g[2], g[1])):
+        for net, a, b, bars, seat in sorted(groups, key=lambda g: (g[2], g[1])):
             sx = snap_up(max(a, last + PITCH_UM))
+            if seat is not None:  # the first of the pin's straps right of the last stub
+                sx = next((x for x in seat if x >= sx - EPS), math.inf)
+            else:
+                sx = _clear_of_straps(ps, net, bars, sx, b)
             if sx > b + EPS:
                 raise ValueError(f"{block.cell_name}: no room for a stub of net {net} in column "
-                                 f"at x={x0:.3f}")
+                                 f"at x={x0:.3f} ({', '.join(pl.fd.name for pl in ps)})")
             stubs.append((net, sx, bars))
             last = sx
             lo[net] = min(lo.get(net, sx), sx)
             hi[net] = max(hi.get(net, sx), sx)
         col_stubs.append(stubs)
     return col_stubs, lo, hi
+
+
+def _clear_of_straps(ps: list, net: str, bars: list, sx: float, x_max: float) -> float:
+    """The first x >= sx where the stub of net from bars to the channel keeps a met2 spacing
+    from the straps of other nets it would pass (the channel is above the n row, below the p
+    row; the bars are in their device's coordinates)."""
+    ys = [(b[1] + b[3]) / 2 + pl.dy for pl, b in bars]
+    clash: list[tuple[float, float]] = []
+    for pl in ps:
+        up = not (isinstance(pl.fd.dev, Mosfet) and pl.fd.dev.polarity == "p")
+        for st in pl.prim.straps:
+            if pl.fd.net(st.net) == net:
+                continue
+            y0, y1 = st.box[1] + pl.dy, st.box[3] + pl.dy
+            if (up and y1 > min(ys)) or (not up and y0 < max(ys)):
+                clash.append((st.box[0] + pl.dx, st.box[2] + pl.dx))
+    half = r("m2.2") + WIRE_HALF_UM
+    moved = True
+    while moved and sx <= x_max:
+        moved = False
+        for a, b in clash:
+            if a - half < sx < b + half:
+                sx, moved = snap_up(b + half), True
+    return sx
 
 
 def _wells(cell: gdstk.Cell, placed: list) -> None:
@@ -284,15 +377,21 @@ def _wells(cell: gdstk.Cell, placed: list) -> None:
         if col.p is None:
             continue
         pl = next(p for p in ps if p.fd is col.p)
-        if run and run[-1].fd.net("b") != col.p.net("b"):
+        if run and _well_key(run[-1].fd) != _well_key(col.p):
             runs.append(run)
             run = []
         run.append(pl)
     if run:
         runs.append(run)
     for run in runs:
-        if len(run) > 1:
+        if len(run) > 1 and not run[0].fd.style.outer:
             rect(cell, "nwell", union(*(p.box for p in run)))
+
+
+def _well_key(fd: FlatDevice) -> str:
+    """Pfets of one key share an n-well; a double-ringed pfet has its own (its p+ ring is
+    outside it)."""
+    return fd.name if fd.style.outer else fd.net("b")
 
 
 def _finish(cell: gdstk.Cell, pins: list[Pin], bbox: Box, matched: tuple[str, ...],
