@@ -8,7 +8,7 @@ import pytest
 from uxio import char, cli
 from uxio.circuit.block import Block
 from uxio.circuit.strongarm import StrongArm
-from uxio.configs import CONFIGS
+from uxio.configs import CONFIGS, get_config
 from uxio.kit.devices import Device, Mosfet, ParameterError
 
 
@@ -33,7 +33,7 @@ def test_bool_is_not_an_integer():
 def _blocks() -> dict[type, Block]:
     """One instance of every block class in every configuration's tree."""
     out: dict[type, Block] = {}
-    for cfg in CONFIGS.values():
+    for cfg in map(get_config, CONFIGS):
         for mod in char.characterizers().values():
             top = mod.block(cfg)
             out.setdefault(type(top), top)

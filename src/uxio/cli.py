@@ -66,11 +66,30 @@ def view_files(config: str) -> dict[Path, str]:
         if name in LAID_OUT:
             files[VIEWS / config / f"{name}.lef"] = lef(layout(mod.block(cfg)))
     files[VIEWS / config / "logic_control.v"] = verilog(LogicControl())
+    files.update(reused_views(cfg, files))
     return files
 
 
+def reused_views(cfg, files: dict[Path, str]) -> dict[Path, str]:
+    """The default's measured views (fitted Verilog-A, datasets) of each block that is the same,
+    under the same conditions, in cfg (uxio.char._reuse): the same text in views/<cfg>/."""
+    from uxio.char import _reuse
+
+    if cfg.name == _reuse.DEFAULT:
+        return {}
+    out = {}
+    chars = char.characterizers()
+    for p in sorted((VIEWS / _reuse.DEFAULT).glob("*")):
+        dest = VIEWS / cfg.name / p.name
+        owner = next((n for n in chars if p.name.startswith((f"{n}.", f"{n}_"))), None)
+        if dest not in files and owner and _reuse.reuse_reason(chars[owner], cfg):
+            out[dest] = p.read_text()
+    return out
+
+
 def cmd_views(args: argparse.Namespace) -> int:
-    files = view_files(args.config)
+    configs = list(CONFIGS) if args.config == "all" else [get_config(args.config).name]
+    files = {p: t for c in configs for p, t in view_files(c).items()}
     if args.check:
         stale = [str(p.relative_to(REPO)) for p, t in files.items()
                  if not p.is_file() or p.read_text() != t]
@@ -87,25 +106,45 @@ def cmd_views(args: argparse.Namespace) -> int:
 
 
 def cmd_char(args: argparse.Namespace) -> int:
+    from uxio.char import _reuse
+
     cfg = get_config(args.config)
     form = "full" if args.full else "short"
     blocks = list(char.characterizers()) if args.block == "all" else [args.block]
     for name in blocks:
         mod = char.get(name)
-        out = results_dir(BUILD, cfg.name, name)
-        stale = out / "results.json"
-        if stale.exists():
-            stale.unlink()  # a failed run must not leave an old file that looks valid
-        t0 = time.time()
-        print(f"== {name}: {form} characterization, configuration {cfg.name}", file=sys.stderr)
-        res = mod.characterize(cfg, form, BUILD).as_json()
-        write_json_atomic(stale, res)
-        datasheet(name, res, out)
-        print(f"== {name}: done in {time.time() - t0:.0f} s -> {stale.relative_to(REPO)}",
-              file=sys.stderr)
+        why = _reuse.reuse_reason(mod, cfg)
+        if why is None:
+            characterize(mod, cfg, form, args.publish)
+            continue
+        print(f"== {why}", file=sys.stderr)
+        if not _reuse.fresh(mod, BUILD, form):
+            print(f"== {name}: no {form} results of today's netlist in {_reuse.DEFAULT}: "
+                  "measuring them there", file=sys.stderr)
+            characterize(mod, get_config(_reuse.DEFAULT), form, args.publish)
+        res = _reuse.copy_results(mod, cfg, BUILD)
+        datasheet(name, res, results_dir(BUILD, cfg.name, name))
         if args.publish:
             publish(cfg.name, name)
     return 0
+
+
+def characterize(mod, cfg, form: str, publish_it: bool) -> None:
+    """Run one block's benches in cfg; results.json, datasheet.md and its files into build/."""
+    name = mod.BLOCK
+    out = results_dir(BUILD, cfg.name, name)
+    stale = out / "results.json"
+    if stale.exists():
+        stale.unlink()  # a failed run must not leave an old file that looks valid
+    t0 = time.time()
+    print(f"== {name}: {form} characterization, configuration {cfg.name}", file=sys.stderr)
+    res = mod.characterize(cfg, form, BUILD).as_json()
+    write_json_atomic(stale, res)
+    datasheet(name, res, out)
+    print(f"== {name}: done in {time.time() - t0:.0f} s -> {stale.relative_to(REPO)}",
+          file=sys.stderr)
+    if publish_it:
+        publish(cfg.name, name)
 
 
 def datasheet(name: str, res: dict, folder: Path) -> list[Path]:
@@ -355,7 +394,7 @@ def parser() -> argparse.ArgumentParser:
     s.add_argument("--config", default="default")
     s.set_defaults(func=cmd_netlist)
     s = sub.add_parser("views", help="write (or --check) the committed views of a configuration")
-    s.add_argument("--config", default="default")
+    s.add_argument("--config", default="all", help="a configuration, or all (default)")
     s.add_argument("--check", action="store_true")
     s.set_defaults(func=cmd_views)
     s = sub.add_parser("char", help="run a block's benches (or 'all') and write results.json")

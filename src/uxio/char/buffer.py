@@ -42,6 +42,7 @@ from uxio.char import pvt_detector as pvtc
 from uxio.char._common import write_netlist
 from uxio.circuit.buffer import Buffer
 from uxio.configs import Config
+from uxio.hand.sizing import sized_for
 from uxio.sim.ngspice import Job, model_lib_line, render, run_jobs
 from uxio.sim.pvt import Pvt, pvt_points
 from uxio.spec.results import Figure, Results, RowResult
@@ -62,7 +63,7 @@ SHORT_STRESS = [0, 0, 0, 0, 0, 0, 0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 0, 1, 0]
 
 
 def block(cfg: Config) -> Buffer:
-    return Buffer()
+    return Buffer(out=sized_for(cfg))  # the generator's sizing for cfg's load (hand/sizing.py)
 
 
 def prbs7(n: int = 127, seed: int = 0x7F) -> list[int]:
