@@ -66,6 +66,7 @@ def view_files(config: str) -> dict[Path, str]:
         if name in LAID_OUT:
             files[VIEWS / config / f"{name}.lef"] = lef(layout(mod.block(cfg)))
     files[VIEWS / config / "logic_control.v"] = verilog(LogicControl())
+    files[VIEWS / config / "buffer.lef"] = buffer_lef(cfg)
     files.update(reused_views(cfg, files))
     return files
 
@@ -85,6 +86,58 @@ def reused_views(cfg, files: dict[Path, str]) -> dict[Path, str]:
         if dest not in files and owner and _reuse.reuse_reason(chars[owner], cfg):
             out[dest] = p.read_text()
     return out
+
+
+def buffer_lef(cfg) -> str:
+    """The whole buffer's LEF: pins with directions, supplies and pad on met4 straps."""
+    from uxio.layout.buffer import DIRECTIONS, USES, layout_buffer
+    from uxio.views.lef import lef
+    return lef(layout_buffer(char.get("buffer").block(cfg)).lay, directions=DIRECTIONS, uses=USES)
+
+
+def cmd_layout(args: argparse.Namespace) -> int:
+    """The whole buffer's hierarchical layout, its LEF and the per-unit area report; with
+    --signoff, DRC (Magic, KLayout) and LVS of every unit and of the top."""
+    import json
+
+    from uxio.layout.buffer import DIRECTIONS, USES, area_report, layout_buffer
+    from uxio.signoff import klayout_drc, lvs, magic_drc
+    from uxio.views.lef import write_lef
+    buf = char.get("buffer").block(get_config(args.config))
+    out = BUILD / args.config / "buffer_layout"
+    top = layout_buffer(buf)
+    gds = top.lay.write(out / "buffer.gds")
+    write_lef(top.lay, out / "buffer.lef", directions=DIRECTIONS, uses=USES)
+    rep = area_report(top, buf)
+    for u in rep["units"]:
+        print(f"area {u['unit']:<11} {u['cell']:<15} {u['w_um']:8.2f} x {u['h_um']:8.2f} um "
+              f"= {u['area_mm2']:.4f} mm2 (MiM plates {u['mim_plates_mm2']:.4f} mm2)")
+    print(f"area buffer {rep['top_w_um']:.2f} x {rep['top_h_um']:.2f} um = "
+          f"{rep['top_area_mm2']:.4f} mm2 against {rep['limit_mm2']} mm2 (margin "
+          f"{rep['margin_pct']}%); MiM plates alone {rep['mim_plates_mm2']:.4f} mm2")
+    if args.signoff:
+        from uxio.layout.buffer import OutputBuffer, units
+        from uxio.views.gds import layout
+        checks = [(u.block.cell_name, u.block) for u in units(buf, (OutputBuffer,))]
+        checks.append(("buffer", buf))
+        rep["signoff"] = {}
+        for cell, blk in checks:
+            work = out / cell
+            g = gds if cell == "buffer" else layout(blk).write(work / f"{cell}.gds")
+            sch = work / f"{cell}_schematic.spice"
+            sch.parent.mkdir(parents=True, exist_ok=True)
+            sch.write_text(netlist(blk))
+            m, k = magic_drc(g, cell, work), klayout_drc(g, cell, work)
+            lv = lvs(g, cell, sch, work)
+            rep["signoff"][cell] = {"magic_drc": m.errors, "klayout_drc": k.errors,
+                                    "lvs_clean": lv.clean, "fingers": lv.fingers,
+                                    "by_rule": {**m.by_rule, **k.by_rule}}
+            print(f"signoff {cell}: DRC magic {m.errors} / klayout {k.errors}, LVS "
+                  f"{'clean' if lv.clean else 'NOT clean'} ({lv.fingers} fingers)", flush=True)
+    (out / "area.json").write_text(json.dumps(rep, indent=1) + "\n")
+    print(f"wrote {gds}, {out / 'buffer.lef'}, {out / 'area.json'}")
+    return 0 if all(v["magic_drc"] == v["klayout_drc"] == 0 and v["lvs_clean"]
+                    for v in rep.get("signoff", {}).values()) else 1
 
 
 def cmd_views(args: argparse.Namespace) -> int:
@@ -428,6 +481,11 @@ def parser() -> argparse.ArgumentParser:
     s.add_argument("--version", help="the tag, vX.Y (default: the next minor)")
     s.add_argument("--config", action="append", help="only these configurations (repeatable)")
     s.set_defaults(func=cmd_release)
+    s = sub.add_parser("layout", help="the whole buffer's layout, LEF and area report "
+                       "(--signoff: DRC and LVS of every unit and the top)")
+    s.add_argument("--config", default="default")
+    s.add_argument("--signoff", action="store_true")
+    s.set_defaults(func=cmd_layout)
     s = sub.add_parser("signoff", help="layout, DRC, LVS, RC extraction and extracted benches")
     s.add_argument("block", help=f"a laid-out block or 'all' ({', '.join(LAID_OUT)})")
     g = s.add_mutually_exclusive_group()

@@ -124,6 +124,7 @@ RULES: dict[str, Rule] = _rules(
     Rule("via3.4", 0.06, "met3 enclosure of via3"),
     Rule("via3.5", 0.09, "met3 enclosure of via3, one direction"),
     Rule("m4.1", 0.30, "met4 width"),
+    Rule("m4.2", 0.30, "met4 spacing"),
     Rule("m4.3", 0.065, "met4 enclosure of via3"),
     Rule("capm.1", 1.0, "capm width"),
     Rule("capm.3", 0.14, "met3 enclosure of capm"),

@@ -408,7 +408,7 @@ def _finish(cell: gdstk.Cell, pins: list[Pin], bbox: Box, matched: tuple[str, ..
     w, h = snap(bbox[2] - bbox[0]), snap(bbox[3] - bbox[1])
     rect(moved, "prbndry", (0.0, 0.0, w, h))
     layers = {(p.layer, p.datatype) for p in moved.polygons}
-    obstruct = tuple(n for n in ("li", "met1", "met2") if LAYERS[n] in layers)
+    obstruct = tuple(n for n in ("li", "met1", "met2", "met3", "met4") if LAYERS[n] in layers)
     placed = tuple((n, (snap(b[0] + dx), snap(b[1] + dy), snap(b[2] + dx), snap(b[3] + dy)))
                    for n, b in devices)
     return BlockLayout(moved, tuple(p.moved(dx, dy) for p in pins), (w, h), obstruct, matched,

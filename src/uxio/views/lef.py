@@ -17,22 +17,26 @@ from uxio.views.gds import BlockLayout
 # Kit drawing layer -> LEF routing layer name of the sky130 technology LEF.
 LEF_LAYER = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
 POWER = {"vdd": "POWER", "vss": "GROUND"}
-SPACING = {"li": "li.3", "met1": "m1.2", "met2": "m2.2"}
+SPACING = {"li": "li.3", "met1": "m1.2", "met2": "m2.2", "met3": "m3.2", "met4": "m4.2"}
 
 
 def _n(v: float) -> str:
     return f"{v:.3f}"
 
 
-def lef(lay: BlockLayout, cls: str = "BLOCK") -> str:
+def lef(lay: BlockLayout, cls: str = "BLOCK", directions: dict[str, str] | None = None,
+        uses: dict[str, str] | None = None) -> str:
+    """The macro of lay; each pin INOUT and a SIGNAL (vdd/vss: POWER/GROUND) unless
+    directions / uses name it."""
     name = lay.cell.name
     w, h = lay.size_um
     out = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
            f"MACRO {name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
            f"  SIZE {_n(w)} BY {_n(h)} ;", "  SYMMETRY X Y ;"]
     for net in sorted(lay.pin_nets()):
-        use = POWER.get(net, "SIGNAL")
-        out += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"]
+        use = (uses or POWER).get(net, "SIGNAL")
+        direction = (directions or {}).get(net, "INOUT")
+        out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
         for p in (p for p in lay.pins if p.net == net):
             x0, y0, x1, y1 = p.box
             out += [f"      LAYER {LEF_LAYER[p.layer]} ;",
@@ -56,7 +60,7 @@ def _obstruction(lay: BlockLayout, layer: str) -> list[gdstk.Polygon]:
     return gdstk.boolean(gdstk.rectangle((0, 0), (w, h)), keep, "not")
 
 
-def write_lef(lay: BlockLayout, path: Path) -> Path:
+def write_lef(lay: BlockLayout, path: Path, **kw) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(lef(lay))
+    path.write_text(lef(lay, **kw))
     return path
