@@ -6,13 +6,14 @@ from pathlib import Path
 
 import pytest
 
+from uxio.char import buffer as bchar
 from uxio.char import buffer_pad as bp
-from uxio.circuit.block import Block
 from uxio.circuit.output_stage import OutputStage
 from uxio.circuit.vddio_detector import VddioDetector
 from uxio.configs import get_config
 from uxio.faults import buffer_pad as fb
 from uxio.kit.devices import Mosfet, ParameterError
+from uxio.spec.check import open_figures
 from uxio.views.spice import netlist
 
 BUILD = Path(__file__).resolve().parents[1] / "build" / "test_buffer_pad"
@@ -66,56 +67,85 @@ def test_faults_are_derived_from_the_dataclasses():
 
 
 @pytest.fixture(scope="module")
-def short() -> list[dict]:
-    return bp.run_transients(CFG, bp.points(CFG, "short"), BUILD)
+def short(short_results):
+    """The buffer's short form (the main job's when fresh): overstress and VD spike on the
+    whole OutputBuffer, leakage on its pad side, the MP18-opened fault."""
+    return short_results("buffer")
 
 
-def test_short_form_points_are_tt_and_the_two_hand_extremes():
+def _kind(res, kind: str) -> list[dict]:
+    return [p for p in res.points if p.get("kind") == kind]
+
+
+def test_short_form_points_are_tt_and_the_two_hand_extremes(short):
     assert [p.label for p in bp.points(CFG, "short")] == [
         "tt/1.80V/27C/VDDIO3.6", "ss/1.62V/-40C/VDDIO3.6", "ff/1.98V/125C/VDDIO3.6"]
     assert len(bp.points(CFG, "full")) == 45
+    assert [p["label"] for p in _kind(short, "overstress")] == [
+        p.label for p in bp.points(CFG, "short")]
 
 
-def test_overstress_at_typical_has_margin(short):
-    tt = short[0]
-    worst = tt["steady_oxide"][0]
-    assert worst["v"] <= 1.93, worst
-    assert tt["steady_junction"][0]["v"] < 5.5       # the kit's *_05v5 junction rating
+def test_every_device_of_the_buffer_is_watched():
+    buf = bchar.block(CFG)
+    devs = bp.flat_mosfets(buf.out, "xdut", {p: p for p in buf.out.ports})
+    assert len(devs) == sum(isinstance(c, Mosfet) for _, c in buf.out.walk())
+    assert {d.path.split(".")[1] for d in devs} == {"XXVD", "XXCORE", "XXOS"}
 
 
-def test_overstress_at_the_extremes_within_the_rail_kick(short):
-    # At VDD_int 1.98 V a core-domain gate kicked a few tens of mV past its rail sets the worst
-    # pair; every pair stays within 40 mV of 1.98 V in the PRBS, OE and receive transient.
-    for r in short:
-        assert r["steady_oxide"][0]["v"] <= 1.98 + 0.04, (r["label"], r["steady_oxide"][0])
+def test_overstress_at_typical_within_the_limit(short):
+    tt = _kind(short, "overstress")[0]
+    assert tt["corner"] == "tt"
+    assert 1.8 < tt["steady_oxide_v"] <= 1.98, tt["steady_oxide_at"]
+    assert tt["steady_junction_v"] < 5.5       # the kit's *_05v5 junction rating
 
 
-def test_vd_spike_within_aim_at_every_short_point(short):
-    for r in short:
+def test_overstress_row_holds_the_worst_window(short):
+    row = next(r for r in short.rows if r.id == "overstress")
+    os_ = _kind(short, "overstress")
+    worst = max(p[f"{w}_oxide_v"] for p in os_ for w in bp.WINDOWS)
+    assert row.value == pytest.approx(worst, abs=1e-4)
+    assert row.worst["window"] in bp.WINDOWS and row.worst["device"].startswith("XDUT.")
+
+
+def test_vd_settles_and_spikes_within_the_row(short):
+    for r in _kind(short, "overstress"):
+        assert abs(r["vd0_v"] - 1.8) < 0.05, r["label"]
         assert 0 < r["vd_spike_mv"] <= 80.0, (r["label"], r["vd_spike_mv"])
-        assert abs(r["vd0_v"] - 1.8) < 0.05
 
 
 def test_cvd_deleted_breaks_the_vd_spike_row():
     p = bp.points(CFG, "short")[2]
-    r = bp.run_transients(CFG, [p], BUILD / "cvd_deleted", fb.cvd_deleted(bp.PadSide()))[0]
+    buf = bchar.block(CFG)
+    r = bp.run_transients(CFG, [p], BUILD / "cvd_deleted", fb.cvd_deleted(buf.out),
+                          "buffer, CVD deleted")[0]
     assert r["vd_spike_mv"] > 100.0
 
 
-def test_leakage_short_form_within_aim():
-    res = bp.run_leakage(CFG, bp.leakage_points(CFG, "short"), BUILD)
-    assert len(res) == 4
+def test_leakage_short_form_within_aim(short):
+    res = _kind(short, "leakage")
+    assert [(r["corner"], r["vddi_v"]) for r in res] == [
+        ("tt", 1.62), ("tt", 1.98), ("ff", 1.62), ("ff", 1.98)]
     for r in res:
-        assert r["leak_ua"] <= 0.8, r
+        assert r["temp_c"] == 125.0 and r["leak_ua"] <= 0.8, r
         assert r["i_pad_high_ua"] > 0        # current flows into a pad held at VDDIO
 
 
 def test_rows_and_slew_from_the_short_form(short):
-    leak = bp.run_leakage(CFG, bp.leakage_points(CFG, "short")[:1], BUILD)
-    rws, figs = bp.rows(short, leak)
-    assert [r.id for r in rws] == ["overstress", "vd_spike", "leakage"]
-    assert rws[1].pass_ and rws[2].pass_
-    assert {f.name for f in figs} >= {"overstress during the VDDIO ramp 1.8 -> 3.6 V"}
+    ids = [r.id for r in short.rows]
+    assert {"overstress", "vd_spike", "leakage", "area"} <= set(ids)
+    by = {r.id: r for r in short.rows}
+    assert by["vd_spike"].pass_ and by["leakage"].pass_
+    names = {f.name for f in short.figures}
+    assert {"overstress during the VDDIO ramp 1.8 -> 3.6 V",
+            "overstress in PRBS, OE and receive"} <= names
     # the slowest point with every leg on still edges faster than 0.4 V/ns x 1.25 in both modes
-    ss = short[1]
+    ss = _kind(short, "overstress")[1]
     assert all(ss[f"sr_{e}_{m}_v_per_ns"] >= 0.5 for e in ("rise", "fall") for m in ("36", "18"))
+
+
+def test_mp18_fault_is_measured_and_listed_unless_caught(short):
+    (f,) = [f for f in short.faults if f.name == fb.MP18_OPEN]
+    assert f.row == "leakage" and f.value > 0
+    res = short.as_json()
+    listed = [x for x in open_figures([res], ["buffer"], []) if x.startswith("FAULT MISSED")]
+    assert bool(listed) == (not f.caught)

@@ -50,6 +50,9 @@ def cmd_netlist(args: argparse.Namespace) -> int:
 
 # Blocks laid out and signed off so far; their LEF is a committed view.
 LAID_OUT = ("strongarm", "ctcomp")
+# Laid out too, with its own LEF (buffer_lef), not yet signed off as a whole: its rows still
+# need extracted figures.
+LAID_OUT_OPEN = LAID_OUT + ("buffer",)
 
 
 def view_files(config: str) -> dict[Path, str]:
@@ -245,7 +248,7 @@ def stale_blocks(config: str) -> list[str]:
 
 def open_list(config: str, release: bool = False) -> list[str]:
     return open_figures(load_all(BUILD, get_config(config).name), char.characterizers(),
-                        LAID_OUT, release=release, stale=stale_blocks(config))
+                        LAID_OUT_OPEN, release=release, stale=stale_blocks(config))
 
 
 def print_open(items: list[str], config: str) -> None:

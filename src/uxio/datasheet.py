@@ -106,6 +106,15 @@ def render(res: dict, plots: list[Path], csvs: list[Path] | None = None) -> str:
             lines.append(f"| {f['name']} | {f['value']:g} | {f['unit']} | {f['netlist']} | "
                          f"{_cond(f['worst'])} | {f.get('note', '')} |")
         lines.append("")
+    if res.get("faults"):
+        lines += ["## Planted faults", "", "| Fault | Check | Figure with the fault | Limit | Where | "
+                  "Caught |", "|---|---|---|---|---|---|"]
+        for f in res["faults"]:
+            spec = row(f["row"])
+            lines.append(f"| {f['name']} | {f['row']} | {f['value']:g} {f['unit']} | "
+                         f"{spec.limit_text()} | {f['where']} | "
+                         f"{'no' if spec.passes(f['value']) else 'yes'} |")
+        lines.append("")
     if res.get("hand"):
         lines += _hand(res["hand"])
     for p in plots:

@@ -38,41 +38,35 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
+from uxio.char import buffer_pad as bp
 from uxio.char import pvt_detector as pvtc
 from uxio.char._common import write_netlist
 from uxio.circuit.buffer import Buffer
 from uxio.configs import Config
+from uxio.faults import buffer_pad as fb
 from uxio.hand.sizing import sized_for
-from uxio.sim.ngspice import Job, model_lib_line, render, run_jobs
+from uxio.layout.buffer import area_report, layout_buffer
+from uxio.sim.ngspice import Job, SimulationError, model_lib_line, render, run_jobs
 from uxio.sim.pvt import Pvt, pvt_points
-from uxio.spec.results import Figure, Results, RowResult
+from uxio.spec.results import Fault, Figure, Results, RowResult
 from uxio.views.spice import netlist
 
 BLOCK = "buffer"
 AFTER = ("pvt_detector",)  # its code map, when measured on the same netlist, is reused
 UI_S = 10e-9
 EDGE_S = 100e-12
-T0_S = 10e-9           # first data edge
+RAMP_S = 100e-9        # power-up: every source rises from 0 (see benches/buffer_tran.cir)
+T0_S = 500e-9          # first data edge: the bias rails settle in ~400 ns at tt
 STEP_S = 20e-12        # linearized sample of the written waveforms
 TMAX_S = 250e-12       # largest internal time step (the edges set their own)
 MODES = ("3.6", "1.8")
 LEGS = "abc"
 TYPICAL = {"ps": 0, "pf": 1, "ns": 0, "nf": 1}
 SR_WINDOW = (0.4, 2.0)
-SHORT_STRESS = [0, 0, 0, 0, 0, 0, 0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 0, 1, 0]
 
 
 def block(cfg: Config) -> Buffer:
     return Buffer(out=sized_for(cfg))  # the generator's sizing for cfg's load (hand/sizing.py)
-
-
-def prbs7(n: int = 127, seed: int = 0x7F) -> list[int]:
-    """PRBS7 (x^7 + x^6 + 1): 127 bits per period, runs of up to 7 ones and 6 zeros."""
-    s, out = seed & 0x7F, []
-    for _ in range(n):
-        out.append(s & 1)
-        s = ((s << 1) | (((s >> 6) ^ (s >> 5)) & 1)) & 0x7F
-    return out
 
 
 def prefix(form: str) -> list[int]:
@@ -81,7 +75,7 @@ def prefix(form: str) -> list[int]:
 
 
 def pattern(form: str) -> list[int]:
-    return prefix(form) + (prbs7() if form == "full" else SHORT_STRESS)
+    return prefix(form) + (bp.prbs7() if form == "full" else list(bp.SHORT_STRESS))
 
 
 def supplies(cfg: Config, mode: str, scale: float) -> tuple[float, float]:
@@ -207,12 +201,13 @@ def analyse(w: Wave, bits: list[int], vddio: float, vtp: float, vtn: float, code
             off = max(first_after(v, tb) for v in gp_off.values())
             on = min(first_after(v, tb) for v in gn_on.values())
         gaps.append(max(on - off, -UI_S))  # a leg that never moved: no gap at all
-    crowbar = max(min(a, b) for a, b in zip(w.cols["iup"], w.cols["idn"]))
+    k0 = next(k for k, x in enumerate(t) if x >= T0_S - UI_S)  # after power-up
+    crowbar = max(min(a, b) for a, b in zip(w.cols["iup"][k0:], w.cols["idn"][k0:]))
     return {"sr_rise": sr_r, "sr_fall": sr_f, "duty_pct": duty, "resolved": resolved,
             "latency_s": lat, "jitter_pp_s": jpp, "t_transition_s": t_tr,
             "f_max_mhz": 1e-6 / (t_tr + jpp) if resolved else 0.0,
             "eye_height_v": eye_h, "eye_width_s": UI_S - jpp, "gap_s": min(gaps),
-            "gaps_s": gaps, "crowbar_a": crowbar, "vd_settled_v": w.cols["vd"][0]}
+            "gaps_s": gaps, "crowbar_a": crowbar, "vd_settled_v": _at(t, w.cols["vd"], T0_S - UI_S)}
 
 
 def _at(t: list[float], y: list[float], x: float) -> float:
@@ -245,14 +240,15 @@ def tran_job(cfg: Config, buf: Buffer, net: Path, sub: str, pt: Pvt, mode: str,
                 f"tran {STEP_S:.6g} {T0_S + (len(bits) + 1) * UI_S:.6g} 0 {TMAX_S:.6g}",
                 "linearize",
                 f"let iup = {i_up}", f"let idn = {i_dn}",
-                "let vd0 = v(xdut.vd)[0]", f'echo "@@ run {k} vd $&vd0"',
+                f"meas tran vd0 find v(xdut.vd) at={T0_S - UI_S:.6g}",
+                f'echo "@@ run {k} vd $&vd0"',
                 f"wrdata {wave} v(pad) v(xdut.gp_a) v(xdut.gp_b) v(xdut.gp_c) v(xdut.gn_a) "
                 "v(xdut.gn_b) v(xdut.gn_c) iup idn v(xdut.vd)",
                 "destroy all"]
     deck = render("buffer_tran.cir", models=model_lib_line(pt.corner), netlist=net, subckt=sub,
                   temp_c=pt.temp_c, vddio_v=vio, vdd_v=vdd, din_pwl=din_pwl(
                       max((r[1] for r in runs), key=len), vdd),
-                  load_f=cfg.load_f, runs="\n".join(ctl))
+                  load_f=cfg.load_f, ramp_s=RAMP_S, runs="\n".join(ctl))
     return Job(label, deck, len(runs))
 
 
@@ -276,7 +272,7 @@ def mc_job(cfg: Config, buf: Buffer, net: Path, sub: str, code: dict, runs: int,
         **{f"{k}_v": code[k] * vdd for k in ("ps", "pf", "ns", "nf")},
         load_f=cfg.load_f, seed=seed, runs=runs, step_s=STEP_S, tmax_s=TMAX_S,
         tstop_s=T0_S + 7 * UI_S, vmid=0.5 * vio, t_a=T0_S + UI_S + 1e-9,
-        t_b=T0_S + 5 * UI_S + 1e-9), runs)
+        t_b=T0_S + 5 * UI_S + 1e-9, ramp_s=RAMP_S, t_settled_s=T0_S - UI_S), runs)
 
 
 def _key(p: dict | Pvt) -> tuple:
@@ -314,7 +310,8 @@ def characterize(cfg: Config, form: str, build: Path, dut: Buffer | None = None)
     out = build / cfg.name / BLOCK
     waves = out / "waves"
     waves.mkdir(parents=True, exist_ok=True)
-    net, sub = write_netlist(buf.out, out)
+    write_netlist(buf, out)  # the block as characterized: what the staleness check compares
+    net, sub = write_netlist(buf.out, out, "output_buffer.spice")  # what the benches simulate
 
     # the detector's code at every point, and the leg devices' thresholds
     det = {_key(p): p for p in detector_codes(cfg, build, buf)}
@@ -343,12 +340,20 @@ def characterize(cfg: Config, form: str, build: Path, dut: Buffer | None = None)
     # two processes, seeds seed and seed + 1, half the runs each (fixed seeds: repeatable)
     half = [runs // 2, runs - runs // 2]
     jobs += [mc_job(cfg, buf, net, sub, tt_code, n, cfg.seed + k) for k, n in enumerate(half)]
-    recs = run_jobs(jobs, BLOCK)
+    os_jobs, lk_pts, lk_jobs = pad_jobs(cfg, buf, form, out, net, sub)
+    # the longest decks (overstress) first, so that the pool ends together
+    recs_all = run_jobs([Job(j.point.label + " overstress", j.deck, j.expect) for j in os_jobs]
+                        + jobs + lk_jobs, BLOCK)
+    n_os = len(os_jobs)
+    recs = recs_all[n_os:n_os + len(jobs)]
+    tran_os = [bp.parse_transient(j, r) for j, r in zip(os_jobs, recs_all[:n_os])]
+    *leak, leak_mp18 = bp.leakage_results(lk_pts, recs_all[n_os + len(jobs):])
 
     points = []
     flat = [r for rs in recs[:-2] for r in rs]
     for (p, mode, comp, code, b, wave), r in zip(meta, flat):
         vio = supplies(cfg, mode, p.vdd_scale)[1]
+        check_vd(r["vd"], mode, vio, f"{p.label} {mode} V")
         vt = vth[(p.corner, float(p.temp_c))]
         vtp, vtn = vt["p"], vt["n"]
         a = analyse(read_wave(wave), b, vio, vtp, vtn, code, len(prefix(form)))
@@ -415,6 +420,8 @@ def characterize(cfg: Config, form: str, build: Path, dut: Buffer | None = None)
 
     # Monte Carlo duty at the typical point
     mc = recs[-2] + recs[-1]
+    for r in mc:
+        check_vd(r["vd"], "3.6", supplies(cfg, "3.6", 1.0)[1], f"mc run {r['run']:g}")
     duties = [100 * r["duty"] for r in mc]
     res.figures.append(Figure("MC duty cycle, 3.6 V mode: mean", round(statistics.fmean(duties), 3),
                               "%", {"corner": "tt_mm", "seeds": [cfg.seed, cfg.seed + 1], "runs": runs,
@@ -426,7 +433,56 @@ def characterize(cfg: Config, form: str, build: Path, dut: Buffer | None = None)
         res.rows[[r.id for r in res.rows].index("duty_cycle")] = RowResult(
             "duty_cycle", round(w, 3), "%", {"corner": "tt_mm", "seeds": [cfg.seed, cfg.seed + 1],
                                              "runs": runs, "mode": "3.6"})
+    pad_rows, pad_figs = bp.rows(tran_os, leak)
+    res.rows += pad_rows
+    res.figures += pad_figs
+    res.rows.append(area_row(buf))
+    res.faults.append(Fault(fb.MP18_OPEN, "leakage", round(leak_mp18["leak_ua"], 4), "uA",
+                            leak_mp18["label"]))
+    res.points += [bp.flat_record(r, "overstress") for r in tran_os] + \
+        [bp.flat_record(r, "leakage") for r in leak]
     return res
+
+
+def pad_jobs(cfg: Config, buf: Buffer, form: str, out: Path, net: Path, sub: str):
+    """Overstress and VD spike on the whole OutputBuffer (its own drivers, every leg switching:
+    the fastest edges) at the overstress points, and pad leakage in receive on its pad side
+    (every leg gate at its off rail, as OE low leaves them). The full form adds the short
+    points at VDDIO 3.96 V (reported as extra figures, not the row)."""
+    data, ramp_s = (tuple(bp.prbs7()), 1e-6) if form == "full" else (bp.SHORT_STRESS, 0.5e-6)
+    pts = bp.points(cfg, form) + (bp.points(cfg, "short", 3.96) if form == "full" else [])
+    os_jobs = [bp.transient_job(p, buf.out, net, sub, bp.Stimulus(
+        vddio_v=p.vddio_v, vddi_v=p.vddi_v, data=data, ramp_s=ramp_s), cfg.load_f) for p in pts]
+    pad = bp.PadSide(stage=buf.out.stage, detector=buf.out.vddio_det)
+    pnet, psub = write_netlist(pad, out, "pad_side.spice")
+    lk_pts = bp.leakage_points(cfg, form) + (bp.leakage_points(cfg, "short", 3.96)
+                                             if form == "full" else [])
+    lk_jobs = [Job(p.label + " leakage", bp.leakage_deck(p, pnet, psub), 1) for p in lk_pts]
+    # the planted fault the leakage row must catch, at the leakiest short-form point
+    fnet, fsub = write_netlist(fb.mp18_open(pad), out, "pad_side_mp18_open.spice")
+    f_pt = bp.leakage_points(cfg, "short")[-1]
+    lk_jobs.append(Job(f"{f_pt.label} leakage, MP18 opened", bp.leakage_deck(f_pt, fnet, fsub), 1))
+    return os_jobs, lk_pts + [f_pt], lk_jobs
+
+
+def area_row(buf: Buffer) -> RowResult:
+    """The whole buffer's generated layout (every block, no pad): its bounding box, with the
+    MiM plate area its dataclasses ask for (a floor no floorplan goes under) beside it."""
+    rep = area_report(layout_buffer(buf), buf)
+    big = max(rep["units"], key=lambda u: u["area_mm2"])
+    return RowResult("area", round(rep["top_area_mm2"], 5), "mm2", {
+        "layout": f"{rep['top_w_um']:.1f} x {rep['top_h_um']:.1f} um bounding box",
+        "units_sum_mm2": rep["units_sum_mm2"], "mim_plates_mm2": rep["mim_plates_mm2"],
+        "largest_unit": f"{big['unit']} {big['area_mm2']:.4f} mm2"}, "extracted")
+
+
+def check_vd(vd: float, mode: str, vddio: float, label: str) -> None:
+    """VD at the start of a run: VDDIO/2 in the 3.6 V mode, 0 in the 1.8 V mode. Anything else
+    is an operating point the circuit cannot be in (a solver branch, not a figure)."""
+    want = vddio / 2 if mode == "3.6" else 0.0
+    if abs(vd - want) > 0.25:
+        raise SimulationError(f"buffer {label}: VD starts at {vd:.3f} V, not {want:.2f} V: "
+                              "a spurious operating point")
 
 
 def spread_figures(comp: list[dict], nocomp: list[dict]) -> list[Figure]:
@@ -488,9 +544,9 @@ def plots(res: dict, folder: Path) -> list[Path]:
             w = read_wave(waves / p["wave"])
             ax.plot([t * 1e9 for t in w.t], w.cols["pad"],
                     label=f"{p['corner']} {p['vdd_scale']:.2f} VDD {p['temp_c']:g} C")
-        ax.set_title(f"Pad, VDDIO {m} V mode (first 100 ns)")
-        ax.set_xlim(0, 100)
-        ax.set_xlabel("ns")
+        ax.set_title(f"Pad, VDDIO {m} V mode (first 100 ns of data, after power-up)")
+        ax.set_xlim(T0_S * 1e9 - 10, T0_S * 1e9 + 90)
+        ax.set_xlabel("ns from power-up")
         ax.legend(fontsize=7)
     fig.tight_layout()
     out.append(_save(fig, folder / "buffer_pad_extremes.png"))

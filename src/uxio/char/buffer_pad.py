@@ -10,11 +10,10 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 from pathlib import Path
-from typing import ClassVar, Iterable, Mapping, Sequence
+from typing import Iterable, Mapping, Sequence
 
-from uxio.circuit.block import Block, wire
-from uxio.circuit.output_stage import OutputStage
-from uxio.circuit.vddio_detector import VddioDetector
+from uxio.circuit.block import Block
+from uxio.circuit.pad_side import PadSide
 from uxio.char._common import write_netlist
 from uxio.kit.devices import Mosfet, require
 from uxio.sim.ngspice import Job, model_lib_line, render, run_jobs
@@ -154,6 +153,11 @@ def prbs7(n: int = 127, seed: int = 0x7F) -> list[int]:
     return out
 
 
+# PRBS7's longest runs (7 ones, 6 zeros) next to isolated bits: the worst inter-symbol cases in
+# 19 bits, the short forms' pattern
+SHORT_STRESS = (0, 0, 0, 0, 0, 0, 0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 0, 1, 0)
+
+
 def pwl(points: Sequence[tuple[float, float]]) -> str:
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
@@ -176,27 +180,6 @@ def gate_waves(bits: Sequence[int], oe: Sequence[int], ui_s: float, t0_s: float,
 
 
 # --- stage-level harness (the pad side alone, driven by bench drivers) ----------------------------
-@dataclass(frozen=True)
-class PadSide(Block):
-    """The pad side as the Buffer wires it: the detector's rails into the output stage."""
-
-    stage: OutputStage = OutputStage()
-    detector: VddioDetector = VddioDetector()
-
-    ports: ClassVar[tuple[str, ...]] = ("vddio", "vddi", "vss", "pad", "vd", "gp_a", "gp_b",
-                                        "gp_c", "gn_a", "gn_b", "gn_c")
-
-    @property
-    def cell_name(self) -> str:
-        return "pad_side"
-
-    def instances(self) -> list:
-        return [wire(self.detector, "XDET", "vddio", "vddi", "vss", "vd", "vdg", "vdp", "vdn",
-                     "vbh", "vbl"),
-                wire(self.stage, "XST", "vddio", "vddi", "vss", "pad", "vd", "vdg", "vdp", "vdn",
-                     "vbh", "vbl", "gp_a", "gp_b", "gp_c", "gn_a", "gn_b", "gn_c")]
-
-
 HARNESS_SUBCKTS = """\
 * bench drivers: two-inverter chains of kit devices, the high one between VD and VDDIO (bench
 * only; the Buffer has its own pre-drivers). The input has the polarity of the output.
@@ -240,7 +223,7 @@ def points(cfg, form: str, vddio_v: float = 3.6) -> list[PadPoint]:
     pfets cold at low VDD_int (largest gate drops at the peak current, pull-up legs all on) and
     fast hot at high VDD_int (leakage lifts the off stack's nodes, fastest edges). Full: every
     corner x VDD_int 1.62/1.8/1.98 x temperature."""
-    lo, hi = cfg.vdd_int_v * (1 - cfg.vdd_tol), cfg.vdd_int_v * (1 + cfg.vdd_tol)
+    lo, hi = (round(cfg.vdd_int_v * (1 + s * cfg.vdd_tol), 4) for s in (-1, 1))
     if form == "short":
         return [PadPoint("tt", cfg.vdd_int_v, 27.0, vddio_v),
                 PadPoint("ss", lo, min(cfg.temps_c), vddio_v),
@@ -262,7 +245,7 @@ class Stimulus:
     gap_s: float = 200e-12
     ramp_s: float = 1e-6
     legs: int = 2           # legs b, c switched with leg a (the slow corners' code)
-    n_prbs: int = 127
+    data: tuple[int, ...] = tuple(prbs7())   # the pattern with OE high at the test VDDIO
 
     def waves(self) -> dict:
         ui = self.ui_s
@@ -279,7 +262,7 @@ class Stimulus:
         bits += [0] * n_ramp; oe += [0] * n_ramp
         ph["settle"] = (len(bits) * ui - 200e-9, len(bits) * ui - 10e-9)
         t_p0 = len(bits) * ui
-        bits += prbs7(self.n_prbs); oe += [1] * self.n_prbs
+        bits += self.data; oe += [1] * len(self.data)
         ph["prbs"] = (t_p0, len(bits) * ui)
         bits += [1, 1]; oe += [1, 1]
         t_oe = len(bits) * ui
@@ -300,7 +283,7 @@ class Stimulus:
                (t_c0 + 9 * ui, 0.0), (t_c0 + 9 * ui + 1e-9, v)]
         ctl = [(0.0, 0.0), (t_c0, 0.0), (t_c0 + 1e-12, 1.0), (t_c1, 1.0), (t_c1 + 1e-12, 0.0)]
         return {"vio": vio, "up": up, "dn": dn, "ext": ext, "ctl": ctl, "phases": ph,
-                "t_stop": t_stop}
+                "t_stop": t_stop, "bits": bits, "oe": oe}
 
 
 def harness_circuit(stim: Stimulus, sub: str, load_f: float) -> tuple[str, dict]:
@@ -329,6 +312,43 @@ def harness_circuit(stim: Stimulus, sub: str, load_f: float) -> tuple[str, dict]
     return "\n".join(lines), w
 
 
+ALL_LEGS = {"ps": 1, "pf": 1, "ns": 1, "nf": 1}   # every leg switching: the fastest edges
+
+
+def levels_pwl(seq: Sequence[int], ui_s: float, edge_s: float, v: float) -> str:
+    """A 0/1 sequence, one value per unit interval, as a PWL of level v with edge_s edges."""
+    pts, cur = [(0.0, 0.0)], 0
+    for k, b in enumerate(seq):
+        if b != cur:
+            pts += [(k * ui_s, cur * v), (k * ui_s + edge_s, b * v)]
+            cur = b
+    return pwl(pts)
+
+
+def buffer_circuit(stim: Stimulus, sub: str, load_f: float,
+                   code: Mapping[str, int] = ALL_LEGS) -> tuple[str, dict]:
+    """Bench text around the whole OutputBuffer `sub` (instance XDUT: its own level shifter,
+    timing shifters and pre-drivers drive the stage): din and OE from the stimulus at VDD_int,
+    the code held at its ports, the outside driver on the pad in receive. Bench sources only."""
+    w = stim.waves()
+    vdi = stim.vddi_v
+    lines = [f"Vio vddio 0 {pwl(w['vio'])}",
+             f"Vdi vddi 0 {pwl([(0.0, 0.0), (POWER_UP_S / 4, vdi)])}",
+             f"Vin din 0 {levels_pwl(w['bits'], stim.ui_s, stim.edge_s, vdi)}",
+             f"Voe oe 0 {levels_pwl(w['oe'], stim.ui_s, stim.edge_s, vdi)}",
+             *[f"V{k} {k} 0 {code[k] * vdi:.6g}" for k in ("ps", "pf", "ns", "nf")],
+             f"XDUT din oe ps pf ns nf pad vddio vddi 0 {sub}",
+             f"Cl pad 0 {load_f:.6g}",
+             ".model swext sw(vt=0.5 vh=0.1 ron=100 roff=1e12)",
+             f"Vext ext 0 {pwl(w['ext'])}",
+             f"Vctl ctl 0 {pwl(w['ctl'])}",
+             "Sext pad ext ctl 0 swext"]
+    return "\n".join(lines), w
+
+
+# Output step: the truncation error sets the internal step on every edge; a 1 ns output step
+# (not 200 ps) changed the worst pair by 6 mV and the VD spike by 0.1 mV and halves the run.
+TSTEP_S = 1e-9
 WINDOWS = ("steady", "ramp_up", "ramp_down")   # measured windows, in record order
 
 
@@ -341,20 +361,27 @@ class TransientJob:
     expect: int
 
 
-def transient_job(point: PadPoint, dut: PadSide, net: Path, sub: str,
+def transient_job(point: PadPoint, dut: Block, net: Path, sub: str,
                   stim: Stimulus | None = None, load_f: float = 20e-12) -> TransientJob:
-    """One pad-side deck: overstress in the three windows and VD's spike during PRBS."""
+    """One deck: overstress in the three windows and VD's spike during PRBS. dut is the pad
+    side alone (PadSide, bench drivers) or the whole OutputBuffer (its own drivers, every leg
+    switching); VD is the net 'vd' of the former and 'xdut.vd' of the latter."""
     stim = stim or Stimulus(vddio_v=point.vddio_v, vddi_v=point.vddi_v)
-    circ, w = harness_circuit(stim, sub, load_f)
-    devs = flat_mosfets(dut, "xdut", {p: p for p in dut.ports})
+    if isinstance(dut, PadSide):
+        circ, w = harness_circuit(stim, sub, load_f)
+        conns, vd = {p: p for p in dut.ports}, "vd"
+    else:
+        circ, w = buffer_circuit(stim, sub, load_f)
+        conns, vd = {p: ("0" if p == "vss" else p) for p in dut.ports}, "xdut.vd"
+    devs = flat_mosfets(dut, "xdut", conns)
     pairs = pairs_of(devs, "vddio")
     ph = w["phases"]
     meas, uniq = measure_lines(pairs, [ph[k] for k in WINDOWS])
-    meas += "\n" + vd_spike_lines("vd", ph["settle"], ph["prbs"])
+    meas += "\n" + vd_spike_lines(vd, ph["settle"], ph["prbs"])
     meas += "\n" + slew_lines("pad", {"36": (ph["prbs"][0], point.vddio_v),
                                         "18": (ph["mode18"][0], MODE_LO_V)})
     deck = render("buffer_overstress.cir", models=model_lib_line(point.corner), netlist=net,
-                  temp_c=point.temp_c, circuit=circ, tstep_s=200e-12, tstop_s=w["t_stop"],
+                  temp_c=point.temp_c, circuit=circ, tstep_s=TSTEP_S, tstop_s=w["t_stop"],
                   measure=meas)
     return TransientJob(point, deck, tuple(pairs), tuple(uniq), len(uniq) * len(WINDOWS) + 2)
 
@@ -379,9 +406,10 @@ def parse_transient(job: TransientJob, recs: Sequence[dict]) -> dict:
     return out
 
 
-def run_transients(cfg, pts: Sequence[PadPoint], build: Path, dut: PadSide | None = None,
+def run_transients(cfg, pts: Sequence[PadPoint], build: Path, dut: Block | None = None,
                    what: str = "pad side", legs: int = 2) -> list[dict]:
-    """legs: how many of legs b, c switch with leg a (2 = the slow corners' code)."""
+    """dut: PadSide (bench drivers; legs: how many of legs b, c switch with leg a) or the
+    whole OutputBuffer (every leg, from its own drivers)."""
     dut = dut or PadSide()
     net, sub = write_netlist(dut, build / cfg.name / "buffer_pad")
     jobs = [transient_job(p, dut, net, sub, Stimulus(vddio_v=p.vddio_v, vddi_v=p.vddi_v,
@@ -407,7 +435,7 @@ def leakage_points(cfg, form: str, vddio_v: float = 3.6) -> list[PadPoint]:
     """At 125 C every corner (the row), VDD_int low and high; the short form keeps the corners
     whose off devices leak most (ff) and tt."""
     t = max(cfg.temps_c)
-    lo, hi = cfg.vdd_int_v * (1 - cfg.vdd_tol), cfg.vdd_int_v * (1 + cfg.vdd_tol)
+    lo, hi = (round(cfg.vdd_int_v * (1 + s * cfg.vdd_tol), 4) for s in (-1, 1))
     corners = ("tt", "ff") if form == "short" else cfg.corners
     return [PadPoint(c, v, t, vddio_v) for c in corners for v in (lo, hi)]
 
@@ -417,6 +445,10 @@ def run_leakage(cfg, pts: Sequence[PadPoint], build: Path, dut: PadSide | None =
     dut = dut or PadSide()
     net, sub = write_netlist(dut, build / cfg.name / "buffer_pad")
     recs = run_jobs([Job(p.label, leakage_deck(p, net, sub), 1) for p in pts], what)
+    return leakage_results(pts, recs)
+
+
+def leakage_results(pts: Sequence[PadPoint], recs: Sequence[Sequence[dict]]) -> list[dict]:
     out = []
     for p, (r,) in zip(pts, recs):
         out.append({**p.as_dict(), "label": p.label, "i_pad_high_ua": 1e6 * r["i_hi"],
@@ -425,36 +457,64 @@ def run_leakage(cfg, pts: Sequence[PadPoint], build: Path, dut: PadSide | None =
     return out
 
 
+def flat_record(r: dict, kind: str) -> dict:
+    """One overstress or leakage result as a flat point (a CSV row): per window and class the
+    worst pair's value and where it was."""
+    out = {"kind": kind}
+    for k, v in r.items():
+        if isinstance(v, list):
+            top = v[0] if v else {"v": 0.0, "device": "", "pair": "", "t_s": 0.0}
+            out[f"{k}_v"] = top["v"]
+            out[f"{k}_at"] = f"{top['device']} {top['pair']} t={top['t_s']:.4g} s"
+        else:
+            out[k] = v
+    return out
+
+
 # --- rows ----------------------------------------------------------------------------------------
 def rows(tran: Sequence[dict], leak: Sequence[dict]) -> tuple[list[RowResult], list[Figure]]:
     """The overstress, leakage and vd_spike rows from run_transients / run_leakage results at
-    VDDIO 3.6 V (what char/buffer.py puts in results.json), and the figures beside them: the
-    junction and well columns, and the mode ramps (VDDIO 1.8 <-> 3.6 V) reported apart."""
-    t36 = [r for r in tran if abs(r["vddio_v"] - 3.6) < 1e-9]
-    l36 = [r for r in leak if abs(r["vddio_v"] - 3.6) < 1e-9]
+    VDDIO 3.6 V (what char/buffer.py puts in results.json), and the figures beside them.
+    Overstress is the brief's 'any transient': the worst oxide pair over the PRBS, OE and
+    receive part AND the VDDIO mode ramps (1.8 <-> 3.6 V, what a power-up passes through); each
+    window is also reported on its own, with the junction and well columns. Results at VDDIO
+    3.96 V are extra figures, not rows."""
     out, figs = [], []
-    if t36:
-        def worst(key: str) -> tuple[dict, dict]:
-            r = max(t36, key=lambda x: x[key][0]["v"])
-            return r, r[key][0]
-        r, w = worst("steady_oxide")
-        out.append(RowResult("overstress", round(w["v"], 4), "V", {
-            **{k: r[k] for k in ("corner", "vddi_v", "temp_c", "vddio_v")},
-            "device": w["device"], "pair": w["pair"], "t_s": w["t_s"]}))
-        for key, name in (("steady_junction", "junction pair, worst (kit *_05v5 rating 5.5 V)"),
-                          ("steady_well", "well to substrate / deep n-well, worst"),
-                          ("ramp_up_oxide", "overstress during the VDDIO ramp 1.8 -> 3.6 V"),
-                          ("ramp_down_oxide", "overstress during the VDDIO ramp 3.6 -> 1.8 V")):
-            r, w = worst(key)
-            figs.append(Figure(name, round(w["v"], 4), "V", {
-                **{k: r[k] for k in ("corner", "vddi_v", "temp_c")}, "device": w["device"],
-                "pair": w["pair"], "t_s": w["t_s"]}))
-        r = max(t36, key=lambda x: x["vd_spike_mv"])
-        out.append(RowResult("vd_spike", round(r["vd_spike_mv"], 2), "mV",
-                             {k: r[k] for k in ("corner", "vddi_v", "temp_c", "vddio_v")}))
-    if l36:
-        r = max(l36, key=lambda x: x["leak_ua"])
-        out.append(RowResult("leakage", round(r["leak_ua"], 4), "uA", {
-            **{k: r[k] for k in ("corner", "vddi_v", "temp_c", "vddio_v")},
-            "pad": "0 V" if abs(r["i_pad_low_ua"]) >= abs(r["i_pad_high_ua"]) else "VDDIO"}))
+    for vio in sorted({r["vddio_v"] for r in tran} | {r["vddio_v"] for r in leak}):
+        t = [r for r in tran if abs(r["vddio_v"] - vio) < 1e-9]
+        lk = [r for r in leak if abs(r["vddio_v"] - vio) < 1e-9]
+        is_row = abs(vio - 3.6) < 1e-9
+        extra = "" if is_row else f" at VDDIO {vio:g} V"
+        rws: list[RowResult] = []
+        if t:
+            def worst(key: str) -> tuple[dict, dict]:
+                r = max(t, key=lambda x: x[key][0]["v"])
+                return r, r[key][0]
+
+            def where(r: dict, w: dict) -> dict:
+                return {**{k: r[k] for k in ("corner", "vddi_v", "temp_c", "vddio_v")},
+                        "device": w["device"], "pair": w["pair"], "t_s": w["t_s"]}
+            win = max(WINDOWS, key=lambda k: worst(f"{k}_oxide")[1]["v"])
+            r, w = worst(f"{win}_oxide")
+            rws.append(RowResult("overstress", round(w["v"], 4), "V",
+                                 {**where(r, w), "window": win}))
+            for key, name in (("steady_oxide", "overstress in PRBS, OE and receive"),
+                              ("ramp_up_oxide", "overstress during the VDDIO ramp 1.8 -> 3.6 V"),
+                              ("ramp_down_oxide", "overstress during the VDDIO ramp 3.6 -> 1.8 V"),
+                              ("steady_junction", "junction pair, worst (kit *_05v5 rating 5.5 V)"),
+                              ("steady_well", "well to substrate / deep n-well, worst")):
+                r, w = worst(key)
+                figs.append(Figure(name + extra, round(w["v"], 4), "V", where(r, w)))
+            r = max(t, key=lambda x: x["vd_spike_mv"])
+            rws.append(RowResult("vd_spike", round(r["vd_spike_mv"], 2), "mV",
+                                 {k: r[k] for k in ("corner", "vddi_v", "temp_c", "vddio_v")}))
+        if lk:
+            r = max(lk, key=lambda x: x["leak_ua"])
+            rws.append(RowResult("leakage", round(r["leak_ua"], 4), "uA", {
+                **{k: r[k] for k in ("corner", "vddi_v", "temp_c", "vddio_v")},
+                "pad": "0 V" if abs(r["i_pad_low_ua"]) >= abs(r["i_pad_high_ua"]) else "VDDIO"}))
+        if is_row:
+            out += rws
+        else:
+            figs += [Figure(f"{x.id}{extra}", x.value, x.unit, x.worst) for x in rws]
     return out, figs

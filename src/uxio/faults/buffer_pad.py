@@ -2,20 +2,26 @@
 
 - CVD deleted: the VDDIO detector without its MiM plates on VD; the vd_spike check must fail.
 - MP18 opened: the floating n-well's pad-side selector left unconnected; meant for the leakage
-  check (see tests/test_buffer_pad.py for what the leakage bench measures with it).
+  check (char/buffer.py measures the leakage with it at every run and `uxio check` lists it
+  while the leakage row does not catch it).
 """
 from __future__ import annotations
 
 import dataclasses
 
-from uxio.char.buffer_pad import PadSide
+from uxio.circuit.output_buffer import OutputBuffer
+from uxio.circuit.pad_side import PadSide
+from uxio.circuit.vddio_detector import VddioDetector
 
 CVD_DELETED = "cvd_deleted"
 MP18_OPEN = "mp18_open"
 
 
-def cvd_deleted(pad: PadSide) -> PadSide:
-    return dataclasses.replace(pad, detector=dataclasses.replace(pad.detector, n_cvd=0))
+def cvd_deleted(blk: PadSide | OutputBuffer) -> PadSide | OutputBuffer:
+    """The pad side or the whole OutputBuffer with its VDDIO detector's CVD removed."""
+    name = next(f.name for f in dataclasses.fields(blk)
+                if isinstance(getattr(blk, f.name), VddioDetector))
+    return dataclasses.replace(blk, **{name: dataclasses.replace(getattr(blk, name), n_cvd=0)})
 
 
 def mp18_open(pad: PadSide) -> PadSide:

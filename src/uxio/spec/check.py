@@ -19,6 +19,7 @@ from typing import Iterable, Optional
 from uxio.spec.table import ROWS, SpecRow, row
 
 MARGIN_TARGET = 0.20
+WHOLE = "buffer"  # the block whose layout is the design's area row
 
 
 def margin(spec: SpecRow, value: float) -> Optional[float]:
@@ -69,13 +70,17 @@ def check(results: list[dict]) -> list[Verdict]:
                 r["id"], "PASS" if ok else "FAIL",
                 f"{res['block']} [{r['netlist']}]: {r['value']:.4g} {spec.unit} vs "
                 f"{spec.limit_text()}, margin {margin_text(m)} (worst at {where or 'n/a'})", m))
+    # The whole buffer's layout holds every block of the design (its comparators inside the
+    # PVT detector): when it exists it is the figure; before, the laid-out blocks add up.
+    whole = [(b, a) for b, a in areas if b == WHOLE]
+    areas = whole or areas
     if areas:
         spec, total = row("area"), sum(a for _, a in areas)
         seen.add("area")
         parts = " + ".join(f"{b} {a:.4g}" for b, a in areas)
         m = margin(spec, total)
         verdicts.append(Verdict("area", "PASS" if spec.passes(total) else "FAIL",
-                                f"sum of laid-out blocks {total:.4g} {spec.unit} ({parts}) vs "
+                                f"{'whole layout' if whole else 'sum of laid-out blocks'} {total:.4g} {spec.unit} ({parts}) vs "
                                 f"{spec.limit_text()}, margin {margin_text(m)}", m))
     for spec in ROWS:
         if spec.id not in seen:
@@ -118,6 +123,11 @@ def open_figures(results: list[dict], blocks: Iterable[str], laid_out: Iterable[
                     out.append(f"NOT EXTRACTED {b}: {', '.join(sorted(ids - ext))} measured on "
                                "the schematic only")
                 out += [f"SIGN-OFF      {b}: {p}" for p in so.get("problems", [])]
+        for f in res.get("faults", []):
+            if row(f["row"]).passes(f["value"]):  # re-judged: the stored flag is not trusted
+                out.append(f"FAULT MISSED  {b}: {f['name']} leaves {f['row']} at {f['value']:g} "
+                           f"{f['unit']} ({row(f['row']).limit_text()}, at {f['where']}): the "
+                           "check does not catch it")
     for v in check(results):
         if v.status != "PASS":
             out.append(f"{v.status:13} {v.id}: {v.detail}")

@@ -54,6 +54,30 @@ class Figure:
     note: str = ""
 
 
+@dataclass(frozen=True)
+class Fault:
+    """A planted fault measured with the check meant to catch it: the row's figure on the
+    faulted design. Caught when that figure fails the row."""
+
+    name: str
+    row: str
+    value: float
+    unit: str
+    where: str
+
+    def __post_init__(self) -> None:
+        require(self.row in ROW_IDS, self, "row", self.row, f"must be a spec row id {list(ROW_IDS)}")
+        require(self.unit == row(self.row).unit, self, "unit", self.unit,
+                f"row {self.row} is in {row(self.row).unit}")
+
+    @property
+    def caught(self) -> bool:
+        return not row(self.row).passes(self.value)
+
+    def as_json(self) -> dict:
+        return {**asdict(self), "caught": self.caught}
+
+
 @dataclass
 class Results:
     block: str
@@ -63,6 +87,7 @@ class Results:
     figures: list[Figure] = field(default_factory=list)
     points: list[dict] = field(default_factory=list)
     hand: dict = field(default_factory=dict)
+    faults: list[Fault] = field(default_factory=list)
 
     @classmethod
     def from_json(cls, d: dict, netlist: str = "schematic") -> "Results":
@@ -72,13 +97,16 @@ class Results:
                     for r in d["rows"] if r["netlist"] == netlist],
                    [Figure(**f) for f in d["figures"] if f["netlist"] == netlist],
                    d["points"] if netlist == "schematic" else d.get("extracted_points", []),
-                   d.get("hand", {}))
+                   d.get("hand", {}),
+                   [Fault(**{k: v for k, v in f.items() if k != "caught"})
+                    for f in d.get("faults", [])] if netlist == "schematic" else [])
 
     def as_json(self) -> dict:
         return {"block": self.block, "config": self.config, "form": self.form,
                 "rows": [r.as_json() for r in self.rows],
                 "figures": [asdict(f) for f in self.figures],
-                "hand": self.hand, "points": self.points}
+                "hand": self.hand, "points": self.points,
+                "faults": [f.as_json() for f in self.faults]}
 
 
 def results_dir(build: Path, config: str, block: str) -> Path:

@@ -129,6 +129,20 @@ Results (`results.json`) hold per spec row: `id`, `value`, `unit`, `worst` (corn
   nothing in the combined model library.
 - The spec table is frozen after the milestone-1 hand analysis; no row was revised.
   `tests/cases/frozen_limits.json` guards it.
-- The `area` row is judged on the sum of all laid-out blocks.
+- The `area` row is the whole buffer's generated layout (every block of the `Buffer` dataclass,
+  the PVT detector's comparators included, no pad): its bounding box. Before the whole buffer
+  was laid out it was the sum of the laid-out blocks.
+- The buffer's benches start from power-up (every source rises from 0 V, the data start at
+  500 ns): with the supplies up, the DC operating point is not unique with the kit's
+  `res_xhigh_po` (its body resistance turns negative at a few hundred volts across it; Newton,
+  gmin and source stepping each landed there at some corner, VD at 6 V). `uxio char buffer`
+  refuses a run whose VD is not where the mode puts it.
+- Overstress is the brief's "any transient": the worst oxide pair (G-S, G-D, G-B, D-S) of every
+  MOSFET of the output buffer (VDDIO detector, core driver, output stage; its own drivers, every
+  leg switching) over PRBS7, OE and receive with an outside driver, AND the VDDIO mode ramps
+  1.8 <-> 3.6 V that a power-up passes through; each window is reported on its own too.
+  Leakage is measured on the pad side with every leg gate at its off rail (what OE low leaves).
+- Planted faults measured inside a characterization (the MP18-opened leakage) are listed by
+  `uxio check` as FAULT MISSED while the row's check does not catch them.
 
 Generated outputs (GDS, waveforms, extraction, compiled models) go to `build/`, which is ignored.
