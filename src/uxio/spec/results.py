@@ -91,10 +91,11 @@ class Results:
 
     @classmethod
     def from_json(cls, d: dict, netlist: str = "schematic") -> "Results":
-        """The results of one netlist back from results.json (each row re-judged)."""
+        """The results of one netlist back from results.json (each row re-judged). The area
+        row is the layout's own figure, whichever netlist is asked for."""
         return cls(d["block"], d["config"], d["form"],
                    [RowResult(r["id"], r["value"], r["unit"], r["worst"], r["netlist"], r.get("typ"))
-                    for r in d["rows"] if r["netlist"] == netlist],
+                    for r in d["rows"] if r["netlist"] == netlist or r["id"] == "area"],
                    [Figure(**f) for f in d["figures"] if f["netlist"] == netlist],
                    d["points"] if netlist == "schematic" else d.get("extracted_points", []),
                    d.get("hand", {}),
