@@ -81,3 +81,19 @@ def test_cvd_plate_grid_drc_and_lvs() -> None:
     sch = BUILD / "cvd_sch.spice"
     sch.write_text(f".subckt cvd c0 c1\n{device_line('CVD', cvd, ['c0', 'c1'])}\n.ends cvd\n")
     assert lvs(gds, "cvd", sch, BUILD).clean
+
+
+def test_output_stage_plates_lie_over_its_devices(stage) -> None:
+    """The MiM plates (capm, read back from the GDS) are as large as the dataclass asks and sit
+    over the block's other devices, not beside them."""
+    blk, gds, _ = stage
+    cell = next(c for c in gdstk.read_gds(str(gds)).cells if c.name == blk.cell_name)
+    capm = cell.get_polygons(layer=LAYERS["capm"][0], datatype=LAYERS["capm"][1])
+    want = sum(d.w_um * d.l_um * d.mult for _, d in blk.walk() if isinstance(d, CapMimM3))
+    assert sum(p.area() for p in capm) == pytest.approx(want, rel=1e-6)
+    caps = {n for n, d in blk.walk() if isinstance(d, CapMimM3)}
+    devs = gdstk.boolean([gdstk.rectangle(b[:2], b[2:]) for n, b in layout(blk).devices
+                          if n not in caps], [], "or")
+    # plates beside the devices would cover none of them (the rest lies over channels)
+    over = gdstk.boolean(capm, devs, "and")
+    assert sum(p.area() for p in over) >= 0.1 * want

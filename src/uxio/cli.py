@@ -120,13 +120,14 @@ def cmd_layout(args: argparse.Namespace) -> int:
           f"{rep['margin_pct']}%); MiM plates alone {rep['mim_plates_mm2']:.4f} mm2")
     if args.signoff:
         from uxio.layout.buffer import OutputBuffer, units
-        from uxio.views.gds import layout
-        checks = [(u.block.cell_name, u.block) for u in units(buf, (OutputBuffer,))]
-        checks.append(("buffer", buf))
+        # each unit as the top placed it (its shape was picked for the packing)
+        checks = [(u.block.cell_name, u.block, lay)
+                  for u, lay in zip(units(buf, (OutputBuffer,)), top.unit_lays)]
+        checks.append(("buffer", buf, None))
         rep["signoff"] = {}
-        for cell, blk in checks:
+        for cell, blk, lay in checks:
             work = out / cell
-            g = gds if cell == "buffer" else layout(blk).write(work / f"{cell}.gds")
+            g = gds if lay is None else lay.write(work / f"{cell}.gds")
             sch = work / f"{cell}_schematic.spice"
             sch.parent.mkdir(parents=True, exist_ok=True)
             sch.write_text(netlist(blk))

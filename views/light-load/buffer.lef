@@ -6,14 +6,14 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 389.160 BY 881.620 ;
+  SIZE 458.160 BY 354.620 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.620 0.000 5.880 0.320 ;
+        RECT 192.840 0.000 193.100 0.320 ;
     END
   END clk
   PIN din
@@ -21,7 +21,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 6.080 0.000 6.340 0.320 ;
+        RECT 193.300 0.000 193.560 0.320 ;
     END
   END din
   PIN oe
@@ -29,7 +29,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 7.460 0.000 7.720 0.320 ;
+        RECT 194.680 0.000 194.940 0.320 ;
     END
   END oe
   PIN pad
@@ -37,7 +37,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 16.770 0.000 18.770 881.620 ;
+        RECT 203.990 0.000 205.990 354.620 ;
     END
   END pad
   PIN vddi
@@ -45,7 +45,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 11.570 0.000 13.570 881.620 ;
+        RECT 198.790 0.000 200.790 354.620 ;
     END
   END vddi
   PIN vddio
@@ -53,7 +53,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 14.170 0.000 16.170 881.620 ;
+        RECT 201.390 0.000 203.390 354.620 ;
     END
   END vddio
   PIN vss
@@ -61,21 +61,21 @@ MACRO buffer
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 8.970 0.000 10.970 881.620 ;
+        RECT 196.190 0.000 198.190 354.620 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 389.160 881.620 0.000 881.620 0.000 0.000 389.160 0.000 ;
+      POLYGON 458.160 354.620 0.000 354.620 0.000 0.000 458.160 0.000 ;
     LAYER met1 ;
-      POLYGON 389.160 881.620 0.000 881.620 0.000 0.000 389.160 0.000 ;
+      POLYGON 458.160 354.620 0.000 354.620 0.000 0.000 458.160 0.000 ;
     LAYER met2 ;
-      POLYGON 6.480 0.000 7.320 0.000 7.320 0.460 7.860 0.460 7.860 0.000 389.160 0.000 389.160 881.620 0.000 881.620 0.000 0.000 5.480 0.000 5.480 0.460 6.480 0.460 ;
+      POLYGON 193.700 0.000 194.540 0.000 194.540 0.460 195.080 0.460 195.080 0.000 458.160 0.000 458.160 354.620 0.000 354.620 0.000 0.000 192.700 0.000 192.700 0.460 193.700 0.460 ;
     LAYER met3 ;
-      POLYGON 389.160 881.620 0.000 881.620 0.000 0.000 389.160 0.000 ;
+      POLYGON 458.160 354.620 0.000 354.620 0.000 0.000 458.160 0.000 ;
     LAYER met4 ;
-      POLYGON 8.670 881.620 0.000 881.620 0.000 0.000 8.670 0.000 ;
-      POLYGON 389.160 881.620 19.070 881.620 19.070 0.000 389.160 0.000 ;
+      POLYGON 195.890 354.620 0.000 354.620 0.000 0.000 195.890 0.000 ;
+      POLYGON 458.160 354.620 206.290 354.620 206.290 0.000 458.160 0.000 ;
   END
 END buffer
 

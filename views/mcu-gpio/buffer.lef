@@ -6,14 +6,14 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 432.860 BY 1021.360 ;
+  SIZE 465.060 BY 470.560 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.620 0.000 5.880 0.320 ;
+        RECT 255.860 0.000 256.120 0.320 ;
     END
   END clk
   PIN din
@@ -21,7 +21,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 6.080 0.000 6.340 0.320 ;
+        RECT 256.320 0.000 256.580 0.320 ;
     END
   END din
   PIN oe
@@ -29,7 +29,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 7.460 0.000 7.720 0.320 ;
+        RECT 257.700 0.000 257.960 0.320 ;
     END
   END oe
   PIN pad
@@ -37,7 +37,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 16.770 0.000 18.770 1021.360 ;
+        RECT 267.010 0.000 269.010 470.560 ;
     END
   END pad
   PIN vddi
@@ -45,7 +45,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 11.570 0.000 13.570 1021.360 ;
+        RECT 261.810 0.000 263.810 470.560 ;
     END
   END vddi
   PIN vddio
@@ -53,7 +53,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 14.170 0.000 16.170 1021.360 ;
+        RECT 264.410 0.000 266.410 470.560 ;
     END
   END vddio
   PIN vss
@@ -61,21 +61,21 @@ MACRO buffer
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 8.970 0.000 10.970 1021.360 ;
+        RECT 259.210 0.000 261.210 470.560 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 432.860 1021.360 0.000 1021.360 0.000 0.000 432.860 0.000 ;
+      POLYGON 465.060 470.560 0.000 470.560 0.000 0.000 465.060 0.000 ;
     LAYER met1 ;
-      POLYGON 432.860 1021.360 0.000 1021.360 0.000 0.000 432.860 0.000 ;
+      POLYGON 465.060 470.560 0.000 470.560 0.000 0.000 465.060 0.000 ;
     LAYER met2 ;
-      POLYGON 6.480 0.000 7.320 0.000 7.320 0.460 7.860 0.460 7.860 0.000 432.860 0.000 432.860 1021.360 0.000 1021.360 0.000 0.000 5.480 0.000 5.480 0.460 6.480 0.460 ;
+      POLYGON 256.720 0.000 257.560 0.000 257.560 0.460 258.100 0.460 258.100 0.000 465.060 0.000 465.060 470.560 0.000 470.560 0.000 0.000 255.720 0.000 255.720 0.460 256.720 0.460 ;
     LAYER met3 ;
-      POLYGON 432.860 1021.360 0.000 1021.360 0.000 0.000 432.860 0.000 ;
+      POLYGON 465.060 470.560 0.000 470.560 0.000 0.000 465.060 0.000 ;
     LAYER met4 ;
-      POLYGON 8.670 1021.360 0.000 1021.360 0.000 0.000 8.670 0.000 ;
-      POLYGON 432.860 1021.360 19.070 1021.360 19.070 0.000 432.860 0.000 ;
+      POLYGON 258.910 470.560 0.000 470.560 0.000 0.000 258.910 0.000 ;
+      POLYGON 465.060 470.560 269.310 470.560 269.310 0.000 465.060 0.000 ;
   END
 END buffer
 

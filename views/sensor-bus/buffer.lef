@@ -6,14 +6,14 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 389.160 BY 970.700 ;
+  SIZE 465.520 BY 363.460 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.620 0.000 5.880 0.320 ;
+        RECT 200.200 0.000 200.460 0.320 ;
     END
   END clk
   PIN din
@@ -21,7 +21,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 6.080 0.000 6.340 0.320 ;
+        RECT 200.660 0.000 200.920 0.320 ;
     END
   END din
   PIN oe
@@ -29,7 +29,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 7.460 0.000 7.720 0.320 ;
+        RECT 202.040 0.000 202.300 0.320 ;
     END
   END oe
   PIN pad
@@ -37,7 +37,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 16.770 0.000 18.770 970.700 ;
+        RECT 211.350 0.000 213.350 363.460 ;
     END
   END pad
   PIN vddi
@@ -45,7 +45,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 11.570 0.000 13.570 970.700 ;
+        RECT 206.150 0.000 208.150 363.460 ;
     END
   END vddi
   PIN vddio
@@ -53,7 +53,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 14.170 0.000 16.170 970.700 ;
+        RECT 208.750 0.000 210.750 363.460 ;
     END
   END vddio
   PIN vss
@@ -61,21 +61,21 @@ MACRO buffer
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 8.970 0.000 10.970 970.700 ;
+        RECT 203.550 0.000 205.550 363.460 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 389.160 970.700 0.000 970.700 0.000 0.000 389.160 0.000 ;
+      POLYGON 465.520 363.460 0.000 363.460 0.000 0.000 465.520 0.000 ;
     LAYER met1 ;
-      POLYGON 389.160 970.700 0.000 970.700 0.000 0.000 389.160 0.000 ;
+      POLYGON 465.520 363.460 0.000 363.460 0.000 0.000 465.520 0.000 ;
     LAYER met2 ;
-      POLYGON 6.480 0.000 7.320 0.000 7.320 0.460 7.860 0.460 7.860 0.000 389.160 0.000 389.160 970.700 0.000 970.700 0.000 0.000 5.480 0.000 5.480 0.460 6.480 0.460 ;
+      POLYGON 201.060 0.000 201.900 0.000 201.900 0.460 202.440 0.460 202.440 0.000 465.520 0.000 465.520 363.460 0.000 363.460 0.000 0.000 200.060 0.000 200.060 0.460 201.060 0.460 ;
     LAYER met3 ;
-      POLYGON 389.160 970.700 0.000 970.700 0.000 0.000 389.160 0.000 ;
+      POLYGON 465.520 363.460 0.000 363.460 0.000 0.000 465.520 0.000 ;
     LAYER met4 ;
-      POLYGON 8.670 970.700 0.000 970.700 0.000 0.000 8.670 0.000 ;
-      POLYGON 389.160 970.700 19.070 970.700 19.070 0.000 389.160 0.000 ;
+      POLYGON 203.250 363.460 0.000 363.460 0.000 0.000 203.250 0.000 ;
+      POLYGON 465.520 363.460 213.650 363.460 213.650 0.000 465.520 0.000 ;
   END
 END buffer
 

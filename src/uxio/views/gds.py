@@ -11,24 +11,28 @@ one flat top cell whose lower-left corner is the origin; the LEF view reads the 
 Wide MOSFETs (mult > 1, W >= 40 um or fingers over 10 um), n-type devices whose body is not
 the ground and devices on the pad are drawn by layout.arrays (strapped rows, guard rings,
 isolated p-wells, second rings); a strapped device's stubs sit on its straps. Devices with a
-keepout (deep n-wells, MiM plates) keep their neighbours at the keepout's distance.
+keepout (deep n-wells) keep their neighbours at the keepout's distance. MiM capacitors are
+laid over the devices (layout.mim: met3/capm/met4 above routing on met1 and met2), their
+wires landing on their nets' spines.
 """
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import gdstk
 
 from uxio.circuit.block import Block
-from uxio.kit.devices import Device, Mosfet
+from uxio.kit.devices import CapMimM3, Device, Mosfet
 from uxio.kit.rules import LAYERS, r, snap, snap_up
 from uxio.layout.geom import Box, Pin, Primitive, rect, union
 from uxio.layout.floorplan import Column, FlatDevice, columns, flatten
 from uxio.layout.arrays import Style, mos_array
+from uxio.layout import mim
 from uxio.layout.primitives import primitive
-from uxio.layout.route import END_UM, PITCH_UM, WIRE_UM, Span, assign_tracks, pin, stub, track
+from uxio.layout.route import (END_UM, PITCH_UM, WIRE_UM, Span, assign_tracks, pin, stub, track,
+                               via1)
 
 # Space between the device boxes of neighbouring columns: the widest same-layer spacing
 # among implants, threshold adjusts, diffusion and poly (nsd.1 dominates).
@@ -57,6 +61,7 @@ class BlockLayout:
     obstruct: tuple[str, ...]  # drawing layers covered by the cell (for the LEF OBS)
     matched: tuple[str, ...]   # how each matched pair was drawn
     devices: tuple[tuple[str, Box], ...]  # each placed device (a half: name + a/b) and its box
+    tiers: int = 0  # the tier count it was drawn with (0: not a tiered layout)
 
     @property
     def area_um2(self) -> float:
@@ -119,15 +124,33 @@ def _column_nets(col: Column) -> list[str]:
 
 
 def layout(block: Block, name: str | None = None, tiers: int | None = None) -> BlockLayout:
-    """Lay out block in `tiers` stacked tiers of (n row, channel, p row); by default as many as
-    make the cell roughly square. Nets that span tiers meet on met2 spines at the left edge.
-    A StrongArm gets its own mirror-symmetric floorplan (layout.strongarm)."""
+    """Lay out block in `tiers` stacked tiers of (n row, channel, p row); by default the
+    smallest of the count that makes the cell roughly square and its two neighbours (the
+    channels and the capacitor field make the area hard to foresee). Nets that span tiers
+    meet on met2 spines at the left edge. A StrongArm gets its own mirror-symmetric
+    floorplan (layout.strongarm)."""
     from uxio.circuit.strongarm import StrongArm
     from uxio.layout import strongarm  # imports this module: import here, not at the top
     if isinstance(block, StrongArm):
         return strongarm.layout(block, name)
+    if tiers is not None:
+        return _layout(block, name, tiers)[0]
+    return min(variants(block, name), key=lambda t: t.area_um2)  # the first of equal areas
+
+
+def variants(block: Block, name: str | None = None) -> list[BlockLayout]:
+    """The layouts in the square-ish tier count and its two neighbours (a top that packs
+    several blocks picks the shapes that pack best); each knows its tier count."""
+    lay, n = _layout(block, name, None)
+    return [lay] + [_layout(block, name, k)[0] for k in (n - 1, n + 1) if k >= 1]
+
+
+def _layout(block: Block, name: str | None, tiers: int | None) -> tuple[BlockLayout, int]:
+    """The layout in `tiers` tiers (None: the square-ish count) and that count."""
     cell = gdstk.Cell(name or block.cell_name)
-    cols, matched = columns(styled(block, flatten(block)))
+    flat = styled(block, flatten(block))
+    caps = [fd for fd in flat if isinstance(fd.dev, CapMimM3)]  # laid over the devices
+    cols, matched = columns([fd for fd in flat if not isinstance(fd.dev, CapMimM3)])
     prims: dict[tuple[Device, Style], Primitive] = {}
 
     def prim(fd: FlatDevice) -> Primitive:
@@ -163,11 +186,15 @@ def layout(block: Block, name: str | None = None, tiers: int | None = None) -> B
         runs[-1].append(i)
         acc += w + COL_GAP_UM
     tier_nets = [{n for i in run for n in _column_nets(cols[i])} for run in runs]
+    # A net in several tiers, or on a capacitor (its plates' wires land on the spine), gets
+    # a spine; with capacitors the spines are a landing pad apart.
     spines = sorted({n for k, ns in enumerate(tier_nets) for n in ns
-                     if any(n in other for j, other in enumerate(tier_nets) if j != k)})
+                     if any(n in other for j, other in enumerate(tier_nets) if j != k)}
+                    | {fd.net(p) for fd in caps for p in ("c0", "c1")})
     x_first = PIN_LEN_UM + r("m1.2")
-    spine_x = {n: snap(x_first + END_UM + k * PITCH_UM) for k, n in enumerate(spines)}
-    x_cols = snap_up(x_first + len(spines) * PITCH_UM)
+    s_pitch = mim.SPINE_PITCH_UM if caps else PITCH_UM
+    spine_x = {n: snap(x_first + END_UM + k * s_pitch) for k, n in enumerate(spines)}
+    x_cols = snap_up(x_first + len(spines) * s_pitch)
     ports = set(block.ports)
     pinned: set[str] = set()
     pins: list[Pin] = []
@@ -214,15 +241,29 @@ def layout(block: Block, name: str | None = None, tiers: int | None = None) -> B
                 pins.append(pin(cell, sp.net, "met1", track(cell, y, 0.0, PIN_LEN_UM)))
         _wells(cell, placed)
         y_base = snap(y_base + n_h + ch_h + p_h + TIER_GAP_UM)
-    for net, ys in spine_ys.items():
-        stub(cell, spine_x[net], ys)
+    landed: dict[str, list[float]] = {}  # spine net -> heights of the plates' wires
+    if caps:
+        devs = union(*(b for _, b in devices))
+        x0 = snap_up(x_cols + mim.FIELD_CLEAR_UM)
+        field = mim.plan(caps, devs[2] - x0, devs[3] - devs[1])
+        wires, banks = mim.draw(cell, field, x0, devs[1])
+        for net, layer, y, x_end in wires:
+            mim.land(cell, layer, spine_x[net], y, x_end)
+            landed.setdefault(net, []).append(y)
+        devices += banks
+    for net in spine_x:
+        ys, more = spine_ys.get(net, []), landed.get(net, [])
+        for y in ys:
+            via1(cell, spine_x[net], y)
+        rect(cell, "met2", (snap(spine_x[net] - WIRE_HALF_UM), snap(min(ys + more) - END_UM),
+                            snap(spine_x[net] + WIRE_HALF_UM), snap(max(ys + more) + END_UM)))
     if ports - pinned:
         raise ValueError(f"{block.cell_name}: ports {sorted(ports - pinned)} reach no device")
 
     cell.flatten()
     (bx0, by0), (bx1, by1) = cell.bounding_box()
     bbox = union((snap(bx0), snap(by0), snap(bx1), snap(by1)), *(b for _, b in devices))
-    return _finish(cell, pins, bbox, tuple(matched), devices)
+    return replace(_finish(cell, pins, bbox, tuple(matched), devices), tiers=n_tiers), n_tiers
 
 
 def style_of(fd: FlatDevice, ports: tuple[str, ...]) -> Style:
