@@ -6,14 +6,14 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 465.060 BY 470.560 ;
+  SIZE 675.740 BY 286.960 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 255.860 0.000 256.120 0.320 ;
+        RECT 444.920 0.000 445.180 0.320 ;
     END
   END clk
   PIN din
@@ -21,7 +21,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 256.320 0.000 256.580 0.320 ;
+        RECT 445.380 0.000 445.640 0.320 ;
     END
   END din
   PIN oe
@@ -29,7 +29,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 257.700 0.000 257.960 0.320 ;
+        RECT 446.760 0.000 447.020 0.320 ;
     END
   END oe
   PIN pad
@@ -37,7 +37,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 267.010 0.000 269.010 470.560 ;
+        RECT 456.070 0.000 458.070 286.960 ;
     END
   END pad
   PIN vddi
@@ -45,7 +45,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 261.810 0.000 263.810 470.560 ;
+        RECT 450.870 0.000 452.870 286.960 ;
     END
   END vddi
   PIN vddio
@@ -53,7 +53,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 264.410 0.000 266.410 470.560 ;
+        RECT 453.470 0.000 455.470 286.960 ;
     END
   END vddio
   PIN vss
@@ -61,21 +61,21 @@ MACRO buffer
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 259.210 0.000 261.210 470.560 ;
+        RECT 448.270 0.000 450.270 286.960 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 465.060 470.560 0.000 470.560 0.000 0.000 465.060 0.000 ;
+      POLYGON 675.740 286.960 0.000 286.960 0.000 0.000 675.740 0.000 ;
     LAYER met1 ;
-      POLYGON 465.060 470.560 0.000 470.560 0.000 0.000 465.060 0.000 ;
+      POLYGON 675.740 286.960 0.000 286.960 0.000 0.000 675.740 0.000 ;
     LAYER met2 ;
-      POLYGON 256.720 0.000 257.560 0.000 257.560 0.460 258.100 0.460 258.100 0.000 465.060 0.000 465.060 470.560 0.000 470.560 0.000 0.000 255.720 0.000 255.720 0.460 256.720 0.460 ;
+      POLYGON 445.780 0.000 446.620 0.000 446.620 0.460 447.160 0.460 447.160 0.000 675.740 0.000 675.740 286.960 0.000 286.960 0.000 0.000 444.780 0.000 444.780 0.460 445.780 0.460 ;
     LAYER met3 ;
-      POLYGON 465.060 470.560 0.000 470.560 0.000 0.000 465.060 0.000 ;
+      POLYGON 675.740 286.960 0.000 286.960 0.000 0.000 675.740 0.000 ;
     LAYER met4 ;
-      POLYGON 258.910 470.560 0.000 470.560 0.000 0.000 258.910 0.000 ;
-      POLYGON 465.060 470.560 269.310 470.560 269.310 0.000 465.060 0.000 ;
+      POLYGON 447.970 286.960 0.000 286.960 0.000 0.000 447.970 0.000 ;
+      POLYGON 675.740 286.960 458.370 286.960 458.370 0.000 675.740 0.000 ;
   END
 END buffer
 

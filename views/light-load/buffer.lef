@@ -6,14 +6,14 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 458.160 BY 354.620 ;
+  SIZE 599.840 BY 258.740 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 192.840 0.000 193.100 0.320 ;
+        RECT 371.780 0.000 372.040 0.320 ;
     END
   END clk
   PIN din
@@ -21,7 +21,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 193.300 0.000 193.560 0.320 ;
+        RECT 372.240 0.000 372.500 0.320 ;
     END
   END din
   PIN oe
@@ -29,7 +29,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 194.680 0.000 194.940 0.320 ;
+        RECT 373.620 0.000 373.880 0.320 ;
     END
   END oe
   PIN pad
@@ -37,7 +37,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 203.990 0.000 205.990 354.620 ;
+        RECT 382.930 0.000 384.930 258.740 ;
     END
   END pad
   PIN vddi
@@ -45,7 +45,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 198.790 0.000 200.790 354.620 ;
+        RECT 377.730 0.000 379.730 258.740 ;
     END
   END vddi
   PIN vddio
@@ -53,7 +53,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 201.390 0.000 203.390 354.620 ;
+        RECT 380.330 0.000 382.330 258.740 ;
     END
   END vddio
   PIN vss
@@ -61,21 +61,21 @@ MACRO buffer
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 196.190 0.000 198.190 354.620 ;
+        RECT 375.130 0.000 377.130 258.740 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 458.160 354.620 0.000 354.620 0.000 0.000 458.160 0.000 ;
+      POLYGON 599.840 258.740 0.000 258.740 0.000 0.000 599.840 0.000 ;
     LAYER met1 ;
-      POLYGON 458.160 354.620 0.000 354.620 0.000 0.000 458.160 0.000 ;
+      POLYGON 599.840 258.740 0.000 258.740 0.000 0.000 599.840 0.000 ;
     LAYER met2 ;
-      POLYGON 193.700 0.000 194.540 0.000 194.540 0.460 195.080 0.460 195.080 0.000 458.160 0.000 458.160 354.620 0.000 354.620 0.000 0.000 192.700 0.000 192.700 0.460 193.700 0.460 ;
+      POLYGON 372.640 0.000 373.480 0.000 373.480 0.460 374.020 0.460 374.020 0.000 599.840 0.000 599.840 258.740 0.000 258.740 0.000 0.000 371.640 0.000 371.640 0.460 372.640 0.460 ;
     LAYER met3 ;
-      POLYGON 458.160 354.620 0.000 354.620 0.000 0.000 458.160 0.000 ;
+      POLYGON 599.840 258.740 0.000 258.740 0.000 0.000 599.840 0.000 ;
     LAYER met4 ;
-      POLYGON 195.890 354.620 0.000 354.620 0.000 0.000 195.890 0.000 ;
-      POLYGON 458.160 354.620 206.290 354.620 206.290 0.000 458.160 0.000 ;
+      POLYGON 374.830 258.740 0.000 258.740 0.000 0.000 374.830 0.000 ;
+      POLYGON 599.840 258.740 385.230 258.740 385.230 0.000 599.840 0.000 ;
   END
 END buffer
 

@@ -6,14 +6,14 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 465.520 BY 363.460 ;
+  SIZE 619.160 BY 264.860 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 200.200 0.000 200.460 0.320 ;
+        RECT 371.780 0.000 372.040 0.320 ;
     END
   END clk
   PIN din
@@ -21,7 +21,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 200.660 0.000 200.920 0.320 ;
+        RECT 372.240 0.000 372.500 0.320 ;
     END
   END din
   PIN oe
@@ -29,7 +29,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 202.040 0.000 202.300 0.320 ;
+        RECT 373.620 0.000 373.880 0.320 ;
     END
   END oe
   PIN pad
@@ -37,7 +37,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 211.350 0.000 213.350 363.460 ;
+        RECT 382.930 0.000 384.930 264.860 ;
     END
   END pad
   PIN vddi
@@ -45,7 +45,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 206.150 0.000 208.150 363.460 ;
+        RECT 377.730 0.000 379.730 264.860 ;
     END
   END vddi
   PIN vddio
@@ -53,7 +53,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 208.750 0.000 210.750 363.460 ;
+        RECT 380.330 0.000 382.330 264.860 ;
     END
   END vddio
   PIN vss
@@ -61,21 +61,21 @@ MACRO buffer
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 203.550 0.000 205.550 363.460 ;
+        RECT 375.130 0.000 377.130 264.860 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 465.520 363.460 0.000 363.460 0.000 0.000 465.520 0.000 ;
+      POLYGON 619.160 264.860 0.000 264.860 0.000 0.000 619.160 0.000 ;
     LAYER met1 ;
-      POLYGON 465.520 363.460 0.000 363.460 0.000 0.000 465.520 0.000 ;
+      POLYGON 619.160 264.860 0.000 264.860 0.000 0.000 619.160 0.000 ;
     LAYER met2 ;
-      POLYGON 201.060 0.000 201.900 0.000 201.900 0.460 202.440 0.460 202.440 0.000 465.520 0.000 465.520 363.460 0.000 363.460 0.000 0.000 200.060 0.000 200.060 0.460 201.060 0.460 ;
+      POLYGON 372.640 0.000 373.480 0.000 373.480 0.460 374.020 0.460 374.020 0.000 619.160 0.000 619.160 264.860 0.000 264.860 0.000 0.000 371.640 0.000 371.640 0.460 372.640 0.460 ;
     LAYER met3 ;
-      POLYGON 465.520 363.460 0.000 363.460 0.000 0.000 465.520 0.000 ;
+      POLYGON 619.160 264.860 0.000 264.860 0.000 0.000 619.160 0.000 ;
     LAYER met4 ;
-      POLYGON 203.250 363.460 0.000 363.460 0.000 0.000 203.250 0.000 ;
-      POLYGON 465.520 363.460 213.650 363.460 213.650 0.000 465.520 0.000 ;
+      POLYGON 374.830 264.860 0.000 264.860 0.000 0.000 374.830 0.000 ;
+      POLYGON 619.160 264.860 385.230 264.860 385.230 0.000 619.160 0.000 ;
   END
 END buffer
 

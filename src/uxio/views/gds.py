@@ -125,8 +125,8 @@ def _column_nets(col: Column) -> list[str]:
 
 def layout(block: Block, name: str | None = None, tiers: int | None = None) -> BlockLayout:
     """Lay out block in `tiers` stacked tiers of (n row, channel, p row); by default the
-    smallest of the count that makes the cell roughly square and its two neighbours (the
-    channels and the capacitor field make the area hard to foresee). Nets that span tiers
+    smallest of the variants (the channels and the capacitor field make the area hard to
+    foresee). Nets that span tiers
     meet on met2 spines at the left edge. A StrongArm gets its own mirror-symmetric
     floorplan (layout.strongarm)."""
     from uxio.circuit.strongarm import StrongArm
@@ -139,10 +139,11 @@ def layout(block: Block, name: str | None = None, tiers: int | None = None) -> B
 
 
 def variants(block: Block, name: str | None = None) -> list[BlockLayout]:
-    """The layouts in the square-ish tier count and its two neighbours (a top that packs
-    several blocks picks the shapes that pack best); each knows its tier count."""
+    """The layouts in the square-ish tier count, the three counts below it and the one above
+    (wider shapes often pack tighter: the channels hold fewer spines); a top that packs
+    several blocks picks the shapes that pack best. Each knows its tier count."""
     lay, n = _layout(block, name, None)
-    return [lay] + [_layout(block, name, k)[0] for k in (n - 1, n + 1) if k >= 1]
+    return [lay] + [_layout(block, name, k)[0] for k in (n - 3, n - 2, n - 1, n + 1) if k >= 1]
 
 
 def _layout(block: Block, name: str | None, tiers: int | None) -> tuple[BlockLayout, int]:
