@@ -25,7 +25,7 @@ from uxio.layout.geom import Box, cuts, grow, rect, union
 
 BANK_GAP_UM = 1.4     # bottom plates of neighbouring banks: capm.2b (1.2) and capm.11 from capm
 M3_CLEAR_UM = 1.3     # a met3 wire to a plate's met3 edge (capm 0.14 inside): capm.11 1.34
-M4_CLEAR_UM = 0.3     # a met4 wire above a plate's met3 edge (its sheet is 0.215 lower): m4 wide
+M4_CLEAR_UM = 0.3     # a met4 wire above a plate's met3 edge (its sheet lies lower): wide m4
 WIRE_UM = 0.34        # met3/met4 wires: a via2/via3 with its enclosures fits anywhere on them
 PAD_UM = 0.4          # the landing: met3 (and met4) square round the via2 (and via3)
 PAD_M2_UM = snap_up(r("via2.1a") + 2 * r("via2.4"))  # the landing's met2, across the spine
@@ -33,6 +33,8 @@ SLOT_UM = 0.72        # wire pitch in a channel: a landing pad and a met3 wire a
 TAB_UM = 0.5          # the tabs that take a bank's plates up into the channel
 FIELD_CLEAR_UM = 1.5  # the leftmost plate to the landings left of the field (capm.11)
 SPINE_PITCH_UM = snap_up(PAD_M2_UM / 2 + r("m2.2") + 0.13 + 0.005)  # a landing beside a spine
+# the met4 sheet's edge inside the bottom plate's: capm inset, via3 inset, met4 beyond via3
+SHEET_INSET_UM = snap(r("capm.3") + r("capm.4") - r("m4.3"))
 
 
 @dataclass(frozen=True)
@@ -132,7 +134,7 @@ def draw(cell: gdstk.Cell, p: Plan, x0: float, y0: float
         for k, b in enumerate(shelf):
             m3 = _bank(cell, b, x, y)
             boxes.append((b.fd.name, m3))
-            sheet_top, sheet_x0 = m3[3] - 0.215, m3[0] + 0.215
+            sheet_top, sheet_x0 = m3[3] - SHEET_INSET_UM, m3[0] + SHEET_INSET_UM
             # tabs at the bank's left edge, up to this bank's slots
             rect(cell, "met3", (m3[0], m3[3] - r("m3.1"), m3[0] + TAB_UM, y3[k] + WIRE_UM / 2))
             rect(cell, "met4", (sheet_x0, sheet_top - r("m4.1"), sheet_x0 + TAB_UM,
@@ -158,9 +160,8 @@ def _bank(cell: gdstk.Cell, b: Bank, x0: float, y0: float) -> Box:
     w, h = b.size
     m3 = rect(cell, "met3", (x0, y0, x0 + w, y0 + h))
     sheet = grow(union(*tops), r("m4.3"))
-    # the sheet's edges where the wires leave it: 0.215 inside the bottom plate (via3 cuts
-    # 0.14 inside capm, met4 0.065 beyond them)
-    rect(cell, "met4", (m3[0] + 0.215, sheet[1], sheet[2], m3[3] - 0.215))
+    # the sheet's top left corner, where its tab leaves, exactly SHEET_INSET_UM inside
+    rect(cell, "met4", (m3[0] + SHEET_INSET_UM, sheet[1], sheet[2], m3[3] - SHEET_INSET_UM))
     return m3
 
 

@@ -131,7 +131,10 @@ Results (`results.json`) hold per spec row: `id`, `value`, `unit`, `worst` (corn
   `tests/cases/frozen_limits.json` guards it.
 - The `area` row is the whole buffer's generated layout (every block of the `Buffer` dataclass,
   the PVT detector's comparators included, no pad): its bounding box. Before the whole buffer
-  was laid out it was the sum of the laid-out blocks.
+  was laid out it was the sum of the laid-out blocks. MiM plates are drawn over each unit's
+  devices (met3/capm/met4 above routing on met1/met2, layout/mim.py), and the top packs the
+  units in two columns round one routing channel, each unit in the shape (tier count) that
+  packs best.
 - The buffer's benches start from power-up (every source rises from 0 V, the data start at
   500 ns): with the supplies up, the DC operating point is not unique with the kit's
   `res_xhigh_po` (its body resistance turns negative at a few hundred volts across it; Newton,
