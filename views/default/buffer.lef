@@ -6,14 +6,14 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 432.860 BY 1021.360 ;
+  SIZE 675.740 BY 286.960 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.620 0.000 5.880 0.320 ;
+        RECT 444.920 0.000 445.180 0.320 ;
     END
   END clk
   PIN din
@@ -21,7 +21,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 6.080 0.000 6.340 0.320 ;
+        RECT 445.380 0.000 445.640 0.320 ;
     END
   END din
   PIN oe
@@ -29,7 +29,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 7.460 0.000 7.720 0.320 ;
+        RECT 446.760 0.000 447.020 0.320 ;
     END
   END oe
   PIN pad
@@ -37,7 +37,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 16.770 0.000 18.770 1021.360 ;
+        RECT 456.070 0.000 458.070 286.960 ;
     END
   END pad
   PIN vddi
@@ -45,7 +45,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 11.570 0.000 13.570 1021.360 ;
+        RECT 450.870 0.000 452.870 286.960 ;
     END
   END vddi
   PIN vddio
@@ -53,7 +53,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 14.170 0.000 16.170 1021.360 ;
+        RECT 453.470 0.000 455.470 286.960 ;
     END
   END vddio
   PIN vss
@@ -61,21 +61,21 @@ MACRO buffer
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 8.970 0.000 10.970 1021.360 ;
+        RECT 448.270 0.000 450.270 286.960 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 432.860 1021.360 0.000 1021.360 0.000 0.000 432.860 0.000 ;
+      POLYGON 675.740 286.960 0.000 286.960 0.000 0.000 675.740 0.000 ;
     LAYER met1 ;
-      POLYGON 432.860 1021.360 0.000 1021.360 0.000 0.000 432.860 0.000 ;
+      POLYGON 675.740 286.960 0.000 286.960 0.000 0.000 675.740 0.000 ;
     LAYER met2 ;
-      POLYGON 6.480 0.000 7.320 0.000 7.320 0.460 7.860 0.460 7.860 0.000 432.860 0.000 432.860 1021.360 0.000 1021.360 0.000 0.000 5.480 0.000 5.480 0.460 6.480 0.460 ;
+      POLYGON 445.780 0.000 446.620 0.000 446.620 0.460 447.160 0.460 447.160 0.000 675.740 0.000 675.740 286.960 0.000 286.960 0.000 0.000 444.780 0.000 444.780 0.460 445.780 0.460 ;
     LAYER met3 ;
-      POLYGON 432.860 1021.360 0.000 1021.360 0.000 0.000 432.860 0.000 ;
+      POLYGON 675.740 286.960 0.000 286.960 0.000 0.000 675.740 0.000 ;
     LAYER met4 ;
-      POLYGON 8.670 1021.360 0.000 1021.360 0.000 0.000 8.670 0.000 ;
-      POLYGON 432.860 1021.360 19.070 1021.360 19.070 0.000 432.860 0.000 ;
+      POLYGON 447.970 286.960 0.000 286.960 0.000 0.000 447.970 0.000 ;
+      POLYGON 675.740 286.960 458.370 286.960 458.370 0.000 675.740 0.000 ;
   END
 END buffer
 

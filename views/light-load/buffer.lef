@@ -6,14 +6,14 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 389.160 BY 881.620 ;
+  SIZE 599.840 BY 258.740 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.620 0.000 5.880 0.320 ;
+        RECT 371.780 0.000 372.040 0.320 ;
     END
   END clk
   PIN din
@@ -21,7 +21,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 6.080 0.000 6.340 0.320 ;
+        RECT 372.240 0.000 372.500 0.320 ;
     END
   END din
   PIN oe
@@ -29,7 +29,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 7.460 0.000 7.720 0.320 ;
+        RECT 373.620 0.000 373.880 0.320 ;
     END
   END oe
   PIN pad
@@ -37,7 +37,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 16.770 0.000 18.770 881.620 ;
+        RECT 382.930 0.000 384.930 258.740 ;
     END
   END pad
   PIN vddi
@@ -45,7 +45,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 11.570 0.000 13.570 881.620 ;
+        RECT 377.730 0.000 379.730 258.740 ;
     END
   END vddi
   PIN vddio
@@ -53,7 +53,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 14.170 0.000 16.170 881.620 ;
+        RECT 380.330 0.000 382.330 258.740 ;
     END
   END vddio
   PIN vss
@@ -61,21 +61,21 @@ MACRO buffer
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 8.970 0.000 10.970 881.620 ;
+        RECT 375.130 0.000 377.130 258.740 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 389.160 881.620 0.000 881.620 0.000 0.000 389.160 0.000 ;
+      POLYGON 599.840 258.740 0.000 258.740 0.000 0.000 599.840 0.000 ;
     LAYER met1 ;
-      POLYGON 389.160 881.620 0.000 881.620 0.000 0.000 389.160 0.000 ;
+      POLYGON 599.840 258.740 0.000 258.740 0.000 0.000 599.840 0.000 ;
     LAYER met2 ;
-      POLYGON 6.480 0.000 7.320 0.000 7.320 0.460 7.860 0.460 7.860 0.000 389.160 0.000 389.160 881.620 0.000 881.620 0.000 0.000 5.480 0.000 5.480 0.460 6.480 0.460 ;
+      POLYGON 372.640 0.000 373.480 0.000 373.480 0.460 374.020 0.460 374.020 0.000 599.840 0.000 599.840 258.740 0.000 258.740 0.000 0.000 371.640 0.000 371.640 0.460 372.640 0.460 ;
     LAYER met3 ;
-      POLYGON 389.160 881.620 0.000 881.620 0.000 0.000 389.160 0.000 ;
+      POLYGON 599.840 258.740 0.000 258.740 0.000 0.000 599.840 0.000 ;
     LAYER met4 ;
-      POLYGON 8.670 881.620 0.000 881.620 0.000 0.000 8.670 0.000 ;
-      POLYGON 389.160 881.620 19.070 881.620 19.070 0.000 389.160 0.000 ;
+      POLYGON 374.830 258.740 0.000 258.740 0.000 0.000 374.830 0.000 ;
+      POLYGON 599.840 258.740 385.230 258.740 385.230 0.000 599.840 0.000 ;
   END
 END buffer
 
