@@ -102,9 +102,22 @@ def test_overstress_at_typical_within_the_limit(short):
 def test_overstress_row_holds_the_worst_window(short):
     row = next(r for r in short.rows if r.id == "overstress")
     os_ = _kind(short, "overstress")
-    worst = max(p[f"{w}_oxide_v"] for p in os_ for w in bp.WINDOWS)
+    worst = max(p[f"{w}_oxide_v"] for p in os_ for w in bp.ROW_WINDOWS)
     assert row.value == pytest.approx(worst, abs=1e-4)
-    assert row.worst["window"] in bp.WINDOWS and row.worst["device"].startswith("XDUT.")
+    assert row.worst["window"] in bp.ROW_WINDOWS and row.worst["device"].startswith("XDUT.")
+    # both power-ups are in the row; the live mode ramps are reported beside it
+    assert set(bp.ROW_WINDOWS) == {"steady", "power_up_io", "power_up_core"}
+    assert all(p[f"{w}_oxide_v"] > 0 for p in os_ for w in bp.WINDOWS)
+
+
+def test_stimulus_powers_up_each_supply_with_the_other_on():
+    w = bp.Stimulus(ramp_s=0.5e-6, data=bp.SHORT_STRESS).waves()
+    ph, vio, vdi = w["phases"], dict(w["vio"]), dict(w["vdi"])
+    t0, t1 = ph["power_up_io"]
+    assert vio[t0] == 0.0 and vdi[t0] == 1.8 and max(v for t, v in w["vio"] if t <= t1) == 3.6
+    t0, t1 = ph["power_up_core"]
+    assert [v for t, v in w["vdi"] if t0 < t < t1].count(0.0) == 2
+    assert all(v == 3.6 for t, v in w["vio"] if t0 <= t <= t1)
 
 
 def test_vd_settles_and_spikes_within_the_row(short):
@@ -132,11 +145,14 @@ def test_leakage_short_form_within_aim(short):
 
 def test_rows_and_slew_from_the_short_form(short):
     ids = [r.id for r in short.rows]
-    assert {"overstress", "vd_spike", "leakage", "area"} <= set(ids)
+    # (the area row is judged on the layout: the extracted column, not these rows)
+    assert {"overstress", "vd_spike", "leakage"} <= set(ids)
     by = {r.id: r for r in short.rows}
     assert by["vd_spike"].pass_ and by["leakage"].pass_
     names = {f.name for f in short.figures}
-    assert {"overstress during the VDDIO ramp 1.8 -> 3.6 V",
+    assert {"overstress at power-up: VDDIO 0 -> 3.6 V, VDD_int on",
+            "overstress at power-up: VDD_int off and 0 -> on, VDDIO at 3.6 V",
+            "overstress during a live VDDIO ramp 1.8 -> 3.6 V (not a use case, reported)",
             "overstress in PRBS, OE and receive"} <= names
     # the slowest point with every leg on still edges faster than 0.4 V/ns x 1.25 in both modes
     ss = _kind(short, "overstress")[1]

@@ -198,7 +198,7 @@ XN2 y b vl vl sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 .model swext sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
 """
 
-POWER_UP_S = 2e-6     # supplies rise from 0 in 0.5 us, then the bias rails settle
+POWER_UP_S = 2e-6     # VDD_int, then VDDIO rise from 0 and the bias rails settle
 MODE_LO_V = 1.8       # the 1.8 V mode's VDDIO in the mode ramps
 
 
@@ -234,9 +234,18 @@ def points(cfg, form: str, vddio_v: float = 3.6) -> list[PadPoint]:
 
 @dataclass(frozen=True)
 class Stimulus:
-    """The pad-side transient: power-up in 1.8 V mode, a few bits, the ramp to the test VDDIO,
-    PRBS7 at 100 Mb/s with OE high, OE low with the pad high, an outside driver toggling the
-    pad in receive, the ramp back to 1.8 V. Bench drivers take gate edges of edge_s."""
+    """The pad-side transient, in order:
+      power_up_io    VDD_int up first, then VDDIO 0 -> test level (OE low), the rails settle;
+      steady         PRBS at 100 Mb/s with OE high, OE low with the pad high, an outside driver
+                     toggling the pad in receive;
+      power_up_core  VDD_int down to 0 and back up with VDDIO held at the test level (receive);
+      ramp_down      VDDIO live from the test level to the 1.8 V mode, a few bits there (the
+      ramp_up        1.8 V mode slew), and live back up.
+    The overstress row holds the first three (ROW_WINDOWS). The live VDDIO mode change of the
+    last two is reported apart: VDDIO is the board's IO rail, fixed at 1.8 or 3.6 V while the
+    part is powered (the mode is read from it, Wang 2023 section 3.2), so a live swing between
+    the modes is not a use case; a power-up from 0 with either supply first is.
+    Bench drivers take gate edges of edge_s."""
 
     vddio_v: float = 3.6
     vddi_v: float = 1.8
@@ -248,42 +257,55 @@ class Stimulus:
     data: tuple[int, ...] = tuple(prbs7())   # the pattern with OE high at the test VDDIO
 
     def waves(self) -> dict:
-        ui = self.ui_s
+        ui, rs, v = self.ui_s, self.ramp_s, self.vddio_v
         bits: list[int] = []
         oe: list[int] = []
-        ph: dict[str, float] = {}
-        n_up = int(round(POWER_UP_S / ui))
-        bits += [0] * n_up; oe += [0] * n_up
-        ph["mode18"] = (len(bits) * ui, (len(bits) + 5) * ui)
-        bits += [0, 1, 0, 1, 0]; oe += [1] * 5            # 1.8 V mode
-        t_r0 = len(bits) * ui
-        ph["ramp_up"] = (t_r0, t_r0 + self.ramp_s + 100e-9)
-        n_ramp = int(round(2 * self.ramp_s / ui))        # ramp, then the rails settle
-        bits += [0] * n_ramp; oe += [0] * n_ramp
-        ph["settle"] = (len(bits) * ui - 200e-9, len(bits) * ui - 10e-9)
-        t_p0 = len(bits) * ui
+        ph: dict[str, tuple[float, float]] = {}
+
+        def idle(t_s: float) -> None:          # OE low, din low for t_s
+            n = int(round(t_s / ui))
+            bits.extend([0] * n)
+            oe.extend([0] * n)
+
+        def now() -> float:
+            return len(bits) * ui
+
+        t_di = POWER_UP_S / 4                   # VDD_int is up, VDDIO starts
+        idle(POWER_UP_S)
+        ph["power_up_io"] = (t_di, now())
+        ph["settle"] = (now() - 200e-9, now() - 10e-9)
+        t_p0 = now()
         bits += self.data; oe += [1] * len(self.data)
-        ph["prbs"] = (t_p0, len(bits) * ui)
+        ph["prbs"] = (t_p0, now())
         bits += [1, 1]; oe += [1, 1]
-        t_oe = len(bits) * ui
+        t_oe = now()
         n_rx = 12
         bits += [1] * n_rx; oe += [0] * n_rx
-        t_end = len(bits) * ui
-        ph["steady"] = (t_p0 - 10e-9, t_end)             # the row: VDDIO at its test level
-        ph["ramp_down"] = (t_end, t_end + self.ramp_s + 100e-9)
-        t_stop = t_end + self.ramp_s + 200e-9
-        vio = [(0.0, 0.0), (POWER_UP_S / 4, MODE_LO_V), (t_r0, MODE_LO_V),
-               (t_r0 + self.ramp_s, self.vddio_v), (t_end, self.vddio_v),
-               (t_end + self.ramp_s, MODE_LO_V)]
+        t_c0, t_c1 = t_oe + 2 * ui, now() - ui
+        ph["steady"] = (t_p0 - 10e-9, now())
+        t_core = now()                           # VDD_int off and back on, VDDIO held
+        idle(3 * rs)
+        ph["power_up_core"] = (t_core, now())
+        t_dn = now()
+        idle(2 * rs)
+        ph["ramp_down"] = (t_dn, t_dn + rs + 100e-9)
+        ph["mode18"] = (now(), now() + 5 * ui)
+        bits += [0, 1, 0, 1, 0]; oe += [1] * 5   # 1.8 V mode
+        t_up = now()
+        idle(rs + 200e-9)
+        ph["ramp_up"] = (t_up, now())
+        t_stop = now()
+        vio = [(0.0, 0.0), (t_di, 0.0), (t_di + rs, v), (t_dn, v), (t_dn + rs, MODE_LO_V),
+               (t_up, MODE_LO_V), (t_up + rs, v)]
+        vdi = [(0.0, 0.0), (t_di, self.vddi_v), (t_core, self.vddi_v), (t_core + rs, 0.0),
+               (t_core + 1.5 * rs, 0.0), (t_core + 2.5 * rs, self.vddi_v)]
         up, dn = gate_waves(bits, oe, ui, 0.0, self.edge_s, self.gap_s)
-        t_c0, t_c1 = t_oe + 2 * ui, t_end - ui
-        v = self.vddio_v
         ext = [(0.0, v), (t_c0 + ui, v), (t_c0 + ui + 1e-9, 0.0), (t_c0 + 4 * ui, 0.0),
                (t_c0 + 4 * ui + 1e-9, v), (t_c0 + 7 * ui, v), (t_c0 + 7 * ui + 1e-9, 0.0),
                (t_c0 + 9 * ui, 0.0), (t_c0 + 9 * ui + 1e-9, v)]
         ctl = [(0.0, 0.0), (t_c0, 0.0), (t_c0 + 1e-12, 1.0), (t_c1, 1.0), (t_c1 + 1e-12, 0.0)]
-        return {"vio": vio, "up": up, "dn": dn, "ext": ext, "ctl": ctl, "phases": ph,
-                "t_stop": t_stop, "bits": bits, "oe": oe}
+        return {"vio": vio, "vdi": vdi, "up": up, "dn": dn, "ext": ext, "ctl": ctl,
+                "phases": ph, "t_stop": t_stop, "bits": bits, "oe": oe}
 
 
 def harness_circuit(stim: Stimulus, sub: str, load_f: float) -> tuple[str, dict]:
@@ -292,7 +314,7 @@ def harness_circuit(stim: Stimulus, sub: str, load_f: float) -> tuple[str, dict]
     vd = "v(vd)"
     lines = [HARNESS_SUBCKTS,
              f"Vio vddio 0 {pwl(w['vio'])}",
-             f"Vdi vddi 0 {pwl([(0.0, 0.0), (POWER_UP_S / 4, stim.vddi_v)])}",
+             f"Vdi vddi 0 {pwl(w['vdi'])}",
              f"XDUT vddio vddi 0 pad vd gp_a gp_b gp_c gn_a gn_b gn_c {sub}",
              f"Cl pad 0 {load_f:.6g}",
              f"Vup su 0 {pwl(w['up'])}",
@@ -333,7 +355,7 @@ def buffer_circuit(stim: Stimulus, sub: str, load_f: float,
     w = stim.waves()
     vdi = stim.vddi_v
     lines = [f"Vio vddio 0 {pwl(w['vio'])}",
-             f"Vdi vddi 0 {pwl([(0.0, 0.0), (POWER_UP_S / 4, vdi)])}",
+             f"Vdi vddi 0 {pwl(w['vdi'])}",
              f"Vin din 0 {levels_pwl(w['bits'], stim.ui_s, stim.edge_s, vdi)}",
              f"Voe oe 0 {levels_pwl(w['oe'], stim.ui_s, stim.edge_s, vdi)}",
              *[f"V{k} {k} 0 {code[k] * vdi:.6g}" for k in ("ps", "pf", "ns", "nf")],
@@ -349,7 +371,10 @@ def buffer_circuit(stim: Stimulus, sub: str, load_f: float,
 # Output step: the truncation error sets the internal step on every edge; a 1 ns output step
 # (not 200 ps) changed the worst pair by 6 mV and the VD spike by 0.1 mV and halves the run.
 TSTEP_S = 1e-9
-WINDOWS = ("steady", "ramp_up", "ramp_down")   # measured windows, in record order
+# measured windows, in record order; the overstress row is the worst of ROW_WINDOWS (see
+# Stimulus: the live VDDIO mode change is reported, not a use case)
+WINDOWS = ("steady", "power_up_io", "power_up_core", "ramp_up", "ramp_down")
+ROW_WINDOWS = WINDOWS[:3]
 
 
 @dataclass(frozen=True)
@@ -476,8 +501,8 @@ def rows(tran: Sequence[dict], leak: Sequence[dict]) -> tuple[list[RowResult], l
     """The overstress, leakage and vd_spike rows from run_transients / run_leakage results at
     VDDIO 3.6 V (what char/buffer.py puts in results.json), and the figures beside them.
     Overstress is the brief's 'any transient': the worst oxide pair over the PRBS, OE and
-    receive part AND the VDDIO mode ramps (1.8 <-> 3.6 V, what a power-up passes through); each
-    window is also reported on its own, with the junction and well columns. Results at VDDIO
+    receive part AND both power-ups (ROW_WINDOWS); each window, the live VDDIO mode ramps too,
+    is also reported on its own, with the junction and well columns. Results at VDDIO
     3.96 V are extra figures, not rows."""
     out, figs = [], []
     for vio in sorted({r["vddio_v"] for r in tran} | {r["vddio_v"] for r in leak}):
@@ -494,15 +519,21 @@ def rows(tran: Sequence[dict], leak: Sequence[dict]) -> tuple[list[RowResult], l
             def where(r: dict, w: dict) -> dict:
                 return {**{k: r[k] for k in ("corner", "vddi_v", "temp_c", "vddio_v")},
                         "device": w["device"], "pair": w["pair"], "t_s": w["t_s"]}
-            win = max(WINDOWS, key=lambda k: worst(f"{k}_oxide")[1]["v"])
+            win = max(ROW_WINDOWS, key=lambda k: worst(f"{k}_oxide")[1]["v"])
             r, w = worst(f"{win}_oxide")
             rws.append(RowResult("overstress", round(w["v"], 4), "V",
                                  {**where(r, w), "window": win}))
-            for key, name in (("steady_oxide", "overstress in PRBS, OE and receive"),
-                              ("ramp_up_oxide", "overstress during the VDDIO ramp 1.8 -> 3.6 V"),
-                              ("ramp_down_oxide", "overstress during the VDDIO ramp 3.6 -> 1.8 V"),
-                              ("steady_junction", "junction pair, worst (kit *_05v5 rating 5.5 V)"),
-                              ("steady_well", "well to substrate / deep n-well, worst")):
+            for key, name in (
+                    ("steady_oxide", "overstress in PRBS, OE and receive"),
+                    ("power_up_io_oxide", "overstress at power-up: VDDIO 0 -> 3.6 V, VDD_int on"),
+                    ("power_up_core_oxide",
+                     "overstress at power-up: VDD_int off and 0 -> on, VDDIO at 3.6 V"),
+                    ("ramp_up_oxide", "overstress during a live VDDIO ramp 1.8 -> 3.6 V "
+                     "(not a use case, reported)"),
+                    ("ramp_down_oxide", "overstress during a live VDDIO ramp 3.6 -> 1.8 V "
+                     "(not a use case, reported)"),
+                    ("steady_junction", "junction pair, worst (kit *_05v5 rating 5.5 V)"),
+                    ("steady_well", "well to substrate / deep n-well, worst")):
                 r, w = worst(key)
                 figs.append(Figure(name + extra, round(w["v"], 4), "V", where(r, w)))
             r = max(t, key=lambda x: x["vd_spike_mv"])
