@@ -10,6 +10,17 @@ follow the higher of its two P+ terminals so that neither junction forward-biase
 - MP18 ties the well to the pad whenever the pad is a threshold above mid (gate mid), whatever
   MP3's gate does: the classic max() selector of the floating n-well.
 Each device's well is nwf itself.
+
+What MP18 does here (measured, ff/1.98 V/125 C, receive): nothing at DC. In receive MP3's gate
+sits at vdp (VD) or vbl, never above VDDIO/2, so with the pad high MP3 conducts and m2p = pad,
+and the well is tied to the pad by MP17 and through MP3 by MP16 as well. With MP18 opened the
+leakage row reads 0.046 uA (healthy 0.070 uA, pad at 0 V the worst); a pad held 0.36 V above
+VDDIO draws 21.08 uA healthy and 21.08 uA with MP17 AND MP18 opened (the current goes through
+the pull-up stack to VDDIO, not through the well).
+Without a device that holds the well below the pad, an opened selector only leaves nwf
+floating a junction drop under the pad: no DC path, so no leakage check can see it. It would
+matter if MP3 were turned off in receive (its gate tracking the pad), and then as a forward
+bias of the pad's P+ junction on a pad edge, not as DC leakage.
 """
 from __future__ import annotations
 

@@ -3,7 +3,9 @@
 - CVD deleted: the VDDIO detector without its MiM plates on VD; the vd_spike check must fail.
 - MP18 opened: the floating n-well's pad-side selector left unconnected; meant for the leakage
   check (char/buffer.py measures the leakage with it at every run and `uxio check` lists it
-  while the leakage row does not catch it).
+  while the leakage row does not catch it). In this design it cannot: MP18 is redundant at DC
+  (see circuit/floating_nwell.py: MP3 conducts in receive, so MP16/MP17 tie the well to the
+  pad); catching it needs a receive mode with MP3 off, i.e. a change of the stage.
 """
 from __future__ import annotations
 
