@@ -58,9 +58,8 @@ class VddioDetector(Block):
     w_drain_diode_um: float = 200.0  # MPHD, MNLD: the followers' drain diodes
     c_rails: tuple[int, int, int, int] = (2, 2, 4, 8)  # 30x30 um MiM plates on vbh, vbl, vdp, vdg
     r_mode_kohm: float = 500.0     # each mode divider / RH
-    n_cvd: int = 36                # CVD plates (65 pF). 30 plates gave a 75 mV VD spike (ff,
-                                   # 1.98 V, 125 C) but MP1c G-D 1.99 V at ss/1.62 V/-40 C on the
-                                   # first edge after power-up (1.945 V worst with 36): kept
+    n_cvd: int = 30                # CVD plates (54 pF): VD spike 75 mV at ff/1.98 V/125 C with
+                                   # the whole buffer (36 gave 65 mV, 28 gave 79 mV; aim 80)
     cvd_side_um: float = 30.0
 
     ports: ClassVar[tuple[str, ...]] = ("vddio", "vddi", "vss", "vd", "vdg", "vdp", "vdn", "vbh",
