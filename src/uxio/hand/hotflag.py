@@ -1,7 +1,8 @@
 """Hand analysis of the hot flag, from its dataclass and kit values.
 
-Reference current I (the comparator's beta multiplier): MNA (one unit, a diode) and MNB
-(k_ratio units, source at I*R, body at vss) share a gate, so k * Id(Vg = Vgs_A(I), Vs = I*R) = I.
+Reference current I (the hot flag's own beta multiplier, HotFlag.ref): MNA (one unit, a
+diode) and MNB (k_ratio units, source at I*R, body at vss) share a gate, so
+k * Id(Vg = Vgs_A(I), Vs = I*R) = I.
 The unit nfet's Id(Vg, Vs) table comes from one ngspice DC sweep of that single device (OP) at
 each temperature; the loop is solved here by bisection. R from the kit's res_xhigh_po formula
 and tc1 (TEXT). (Weak inversion would give I*R = UT ln k; the reference runs in moderate
@@ -50,7 +51,7 @@ def _steps(lo: float, hi: float, step: float) -> list[float]:
 
 def nfet_table(h: HotFlag, temps_c: tuple[float, ...], corner: str = "tt"):
     """{temp: (vg list, vs list, id[vg][vs])} of the reference's unit nfet, drain at its gate."""
-    b = h.comp.bias
+    b = h.ref
     dev = nfet(b.wn_um, b.ln_um)
     p = " ".join(f"{k}={v}" for k, v in dev.spice_params().items())
     vg, vs = _steps(*VG_GRID_V), _steps(*VS_GRID_V)
@@ -82,7 +83,7 @@ def _lerp_log(xs: list[float], ys: list[float], x: float) -> float:
 
 def iref_a(h: HotFlag, table, temp_c: float) -> tuple[float, float]:
     """(I, R) at temp_c: k * Id(Vgs_A(I), I*R) = I solved on the table."""
-    b = h.comp.bias
+    b = h.ref
     vg, vs, ids = table
     v = xhigh_po()
     r = xhigh_po_ohm(b.r_w_um, b.r_l_um) * (1 + v.tc1 * (temp_c - T0_C))
