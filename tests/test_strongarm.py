@@ -33,6 +33,14 @@ def test_short_form_meets_spec(short):
 def test_every_point_decides_and_flip_flop_captures(short):
     pts = [p for p in short.points if "td_r_ns" in p]
     assert pts and all(p["decided"] and p["ff_ok"] for p in pts)
+    # every PVT point at each of the detector's common modes
+    assert {p["vcm_frac"] for p in pts} == set(char.VCM_FRACS)
+
+
+def test_low_common_mode_is_the_slow_end(short):
+    """The input pair has the least overdrive at 0.4 VDD: the worst delay is found there."""
+    row = _rows(short)["dyncomp_delay"]
+    assert row.worst["vcm_frac"] == min(char.VCM_FRACS), row.worst
 
 
 def test_hand_offset_beside_monte_carlo(short):
@@ -46,7 +54,7 @@ def test_hand_delay_beside_simulation(short):
     for p in short.points:
         if "td_r_ns" not in p:
             continue
-        label = f"{p['corner']}/{p['vdd_scale']:.2f}VDD/{p['temp_c']:g}C"
+        label = f"{p['corner']}/{p['vdd_scale']:.2f}VDD/{p['temp_c']:g}C Vcm {p['vcm_frac']:g} VDD"
         sim = max(p["td_r_ns"], p["td_f_ns"])
         h = short.hand[f"delay 10 mV {label} (ns)"]["hand"]
         assert 1 / HAND_DELAY_FACTOR < h / sim < HAND_DELAY_FACTOR

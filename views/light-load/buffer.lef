@@ -6,7 +6,7 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 389.160 BY 881.620 ;
+  SIZE 405.260 BY 881.620 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
@@ -66,16 +66,16 @@ MACRO buffer
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 389.160 881.620 0.000 881.620 0.000 0.000 389.160 0.000 ;
+      POLYGON 405.260 881.620 0.000 881.620 0.000 0.000 405.260 0.000 ;
     LAYER met1 ;
-      POLYGON 389.160 881.620 0.000 881.620 0.000 0.000 389.160 0.000 ;
+      POLYGON 405.260 881.620 0.000 881.620 0.000 0.000 405.260 0.000 ;
     LAYER met2 ;
-      POLYGON 6.480 0.000 7.320 0.000 7.320 0.460 7.860 0.460 7.860 0.000 389.160 0.000 389.160 881.620 0.000 881.620 0.000 0.000 5.480 0.000 5.480 0.460 6.480 0.460 ;
+      POLYGON 6.480 0.000 7.320 0.000 7.320 0.460 7.860 0.460 7.860 0.000 405.260 0.000 405.260 881.620 0.000 881.620 0.000 0.000 5.480 0.000 5.480 0.460 6.480 0.460 ;
     LAYER met3 ;
-      POLYGON 389.160 881.620 0.000 881.620 0.000 0.000 389.160 0.000 ;
+      POLYGON 405.260 881.620 0.000 881.620 0.000 0.000 405.260 0.000 ;
     LAYER met4 ;
       POLYGON 8.670 881.620 0.000 881.620 0.000 0.000 8.670 0.000 ;
-      POLYGON 389.160 881.620 19.070 881.620 19.070 0.000 389.160 0.000 ;
+      POLYGON 405.260 881.620 19.070 881.620 19.070 0.000 405.260 0.000 ;
   END
 END buffer
 

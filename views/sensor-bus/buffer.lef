@@ -6,7 +6,7 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 389.160 BY 970.700 ;
+  SIZE 405.260 BY 970.700 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
@@ -66,16 +66,16 @@ MACRO buffer
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 389.160 970.700 0.000 970.700 0.000 0.000 389.160 0.000 ;
+      POLYGON 405.260 970.700 0.000 970.700 0.000 0.000 405.260 0.000 ;
     LAYER met1 ;
-      POLYGON 389.160 970.700 0.000 970.700 0.000 0.000 389.160 0.000 ;
+      POLYGON 405.260 970.700 0.000 970.700 0.000 0.000 405.260 0.000 ;
     LAYER met2 ;
-      POLYGON 6.480 0.000 7.320 0.000 7.320 0.460 7.860 0.460 7.860 0.000 389.160 0.000 389.160 970.700 0.000 970.700 0.000 0.000 5.480 0.000 5.480 0.460 6.480 0.460 ;
+      POLYGON 6.480 0.000 7.320 0.000 7.320 0.460 7.860 0.460 7.860 0.000 405.260 0.000 405.260 970.700 0.000 970.700 0.000 0.000 5.480 0.000 5.480 0.460 6.480 0.460 ;
     LAYER met3 ;
-      POLYGON 389.160 970.700 0.000 970.700 0.000 0.000 389.160 0.000 ;
+      POLYGON 405.260 970.700 0.000 970.700 0.000 0.000 405.260 0.000 ;
     LAYER met4 ;
       POLYGON 8.670 970.700 0.000 970.700 0.000 0.000 8.670 0.000 ;
-      POLYGON 389.160 970.700 19.070 970.700 19.070 0.000 389.160 0.000 ;
+      POLYGON 405.260 970.700 19.070 970.700 19.070 0.000 405.260 0.000 ;
   END
 END buffer
 

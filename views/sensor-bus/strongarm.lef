@@ -6,7 +6,7 @@ MACRO strongarm
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN strongarm 0 0 ;
-  SIZE 53.460 BY 31.510 ;
+  SIZE 61.140 BY 31.510 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INOUT ;
@@ -21,7 +21,7 @@ MACRO strongarm
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 53.140 11.435 53.460 11.695 ;
+        RECT 60.820 11.435 61.140 11.695 ;
     END
   END inn
   PIN inp
@@ -45,7 +45,7 @@ MACRO strongarm
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 53.140 11.835 53.460 12.095 ;
+        RECT 60.820 11.835 61.140 12.095 ;
     END
   END outp
   PIN q
@@ -82,11 +82,11 @@ MACRO strongarm
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 53.460 31.510 0.000 31.510 0.000 0.000 53.460 0.000 ;
+      POLYGON 61.140 31.510 0.000 31.510 0.000 0.000 61.140 0.000 ;
     LAYER met1 ;
-      POLYGON 53.460 12.235 53.460 31.510 0.000 31.510 0.000 26.000 0.460 26.000 0.460 25.460 0.000 25.460 0.000 15.035 0.460 15.035 0.460 14.495 0.000 14.495 0.000 11.435 0.460 11.435 0.460 10.495 0.000 10.495 0.000 9.435 0.460 9.435 0.460 8.895 0.000 8.895 0.000 8.635 0.460 8.635 0.460 7.695 0.000 7.695 0.000 0.000 53.460 0.000 53.460 11.295 53.000 11.295 53.000 12.235 ;
+      POLYGON 61.140 12.235 61.140 31.510 0.000 31.510 0.000 26.000 0.460 26.000 0.460 25.460 0.000 25.460 0.000 15.035 0.460 15.035 0.460 14.495 0.000 14.495 0.000 11.435 0.460 11.435 0.460 10.495 0.000 10.495 0.000 9.435 0.460 9.435 0.460 8.895 0.000 8.895 0.000 8.635 0.460 8.635 0.460 7.695 0.000 7.695 0.000 0.000 61.140 0.000 61.140 11.295 60.680 11.295 60.680 12.235 ;
     LAYER met2 ;
-      POLYGON 53.460 31.510 0.000 31.510 0.000 0.000 53.460 0.000 ;
+      POLYGON 61.140 31.510 0.000 31.510 0.000 0.000 61.140 0.000 ;
   END
 END strongarm
 

@@ -1,9 +1,11 @@
 """StrongARM comparator: offset by fixed-seed Monte Carlo, decision delay over PVT.
 
 Offset: the trip point of each Monte Carlo run (binary search, benches/strongarm_offset.cir)
-on *_mm corners; the spec row carries the RMS input offset sqrt(mean^2 + sigma^2), so a
+on *_mm corners at Vcm = VDD/2; the spec row carries the RMS input offset sqrt(mean^2 + sigma^2), so a
 systematic offset (for instance a mis-sized input device) counts against the limit as well as
-the random part. Delay: clock 50% to SR-latch output 50% at 10 mV (and 1 mV in the full form).
+the random part. Delay: clock 50% to SR-latch output 50% at 10 mV (and 1 mV in the full form), at input
+common modes 0.4, 0.5 and 0.6 VDD: the PVT detector's references sit anywhere in 0.35..0.65 VDD,
+and a lower common mode leaves the input pair less overdrive (the slow end).
 """
 from __future__ import annotations
 
@@ -26,6 +28,7 @@ PERIOD_S = 5e-9
 SPAN_V = 0.08  # binary-search range: wide enough for the planted half-width fault
 STEPS = 10  # 0.16 mV resolution
 OD_SPEC_V = 0.01
+VCM_FRACS = (0.4, 0.5, 0.6)  # input common mode, fraction of VDD
 
 
 def block(cfg: Config) -> StrongArm:
@@ -60,10 +63,11 @@ def characterize(cfg: Config, form: str, build: Path, dut: StrongArm | None = No
     for p in pts:
         vdd = cfg.vdd_int_v * p.vdd_scale
         deck = render("strongarm_delay.cir", models=model_lib_line(p.corner), netlist=net,
-                      subckt=sub, temp_c=p.temp_c, vdd_v=vdd, vcm_v=vdd / 2, period_s=PERIOD_S,
+                      subckt=sub, temp_c=p.temp_c, vdd_v=vdd, period_s=PERIOD_S,
                       tstop_s=3.4 * PERIOD_S, t_q_s=3 * PERIOD_S - 0.1e-9,
+                      vcms_v=" ".join(f"{f * vdd:.6g}" for f in VCM_FRACS),
                       overdrives_v=" ".join(f"{o:g}" for o in ods))
-        jobs.append(Job(p.label, deck, len(ods)))
+        jobs.append(Job(p.label, deck, len(ods) * len(VCM_FRACS)))
     mc = offset_decks(cfg, form, net, sub)
     jobs += [Job(f"offset {c} seed={s} x{n}", d, n) for c, s, n, d in mc]
     recs = run_jobs(jobs, BLOCK)
@@ -73,23 +77,31 @@ def characterize(cfg: Config, form: str, build: Path, dut: StrongArm | None = No
         vdd = cfg.vdd_int_v * p.vdd_scale
         for r in rs:
             # td at the sentinel (end of the run) means sr_q never flipped: no decision.
-            res.points.append({**p.as_dict(), "overdrive_mv": r["od"] * 1e3,
+            res.points.append({**p.as_dict(), "vcm_frac": round(r["vcm"] / vdd, 4),
+                               "overdrive_mv": r["od"] * 1e3,
                                "td_r_ns": r["td_r"] * 1e9, "td_f_ns": r["td_f"] * 1e9,
                                "ff_ok": r["q2"] > vdd / 2,
                                "decided": max(r["td_r"], r["td_f"]) < PERIOD_S})
     spec_pts = [q for q in res.points if abs(q["overdrive_mv"] - OD_SPEC_V * 1e3) < 1e-6]
     w = max(spec_pts, key=lambda q: max(q["td_r_ns"], q["td_f_ns"]))
     td = max(w["td_r_ns"], w["td_f_ns"])
-    cond = {k: w[k] for k in ("corner", "vdd_scale", "temp_c")}
+    cond = {k: w[k] for k in ("corner", "vdd_scale", "temp_c", "vcm_frac")}
     res.rows.append(RowResult("dyncomp_delay", round(td, 4), "ns",
                               {**cond, "overdrive_mv": OD_SPEC_V * 1e3,
                                "decided": w["decided"]}))
+    for f in VCM_FRACS:  # the worst point at each common mode
+        at = [q for q in spec_pts if q["vcm_frac"] == round(f, 4)]
+        wv = max(at, key=lambda q: max(q["td_r_ns"], q["td_f_ns"]))
+        res.figures.append(Figure(f"decision delay at 10 mV, Vcm {f:g} VDD, worst",
+                                  round(max(wv["td_r_ns"], wv["td_f_ns"]), 4), "ns",
+                                  {k: wv[k] for k in ("corner", "vdd_scale", "temp_c")}))
     for od in ods[1:]:  # the full form's 1 mV: the log dependence of the decision time
         at = [q for q in res.points if abs(q["overdrive_mv"] - od * 1e3) < 1e-6]
         w1 = max(at, key=lambda q: max(q["td_r_ns"], q["td_f_ns"]))
         res.figures.append(Figure(f"decision delay at {od * 1e3:g} mV, worst",
                                   round(max(w1["td_r_ns"], w1["td_f_ns"]), 4), "ns",
-                                  {k: w1[k] for k in ("corner", "vdd_scale", "temp_c")}))
+                                  {k: w1[k] for k in ("corner", "vdd_scale", "temp_c",
+                                                      "vcm_frac")}))
     if not all(q["ff_ok"] for q in res.points):
         bad = [q for q in res.points if not q["ff_ok"]]
         res.figures.append(Figure("flip-flop failed to capture", len(bad), "points", bad[0]))
@@ -97,18 +109,19 @@ def characterize(cfg: Config, form: str, build: Path, dut: StrongArm | None = No
     offset_into(res, mc, recs[len(pts):])
 
     # Hand estimates beside the simulation (same dataclass, kit values); one kit OP run per
-    # PVT point, spread over the cores.
+    # PVT point and common mode, spread over the cores.
+    hand_at = [(p, f) for p in pts for f in VCM_FRACS]
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        hd = list(pool.map(lambda p: hand.delay_ns(dut, OD_SPEC_V, cfg.vdd_int_v * p.vdd_scale,
-                                                    p.corner, p.temp_c), pts))
+        hd = list(pool.map(lambda a: hand.delay_ns(dut, OD_SPEC_V, cfg.vdd_int_v * a[0].vdd_scale,
+                                                    a[0].corner, a[0].temp_c, a[1]), hand_at))
     sim_sigma = next(f.value for f in res.figures if f.name == "offset sigma tt_mm")
     res.hand = {"offset sigma tt_mm (mV)": {"hand": round(hand.offset_sigma_mv(dut), 4),
                                             "sim": sim_sigma}}
-    for p, d in zip(pts, hd):
-        q = next(q for q in res.points if q.get("overdrive_mv") == OD_SPEC_V * 1e3
+    for (p, f), d in zip(hand_at, hd):
+        q = next(q for q in spec_pts if q["vcm_frac"] == round(f, 4)
                  and (q["corner"], q["vdd_scale"], q["temp_c"]) == (p.corner, p.vdd_scale,
                                                                     p.temp_c))
-        res.hand[f"delay 10 mV {p.label} (ns)"] = {
+        res.hand[f"delay 10 mV {p.label} Vcm {f:g} VDD (ns)"] = {
             "hand": round(d, 4), "sim": round(max(q["td_r_ns"], q["td_f_ns"]), 4)}
     return res
 
@@ -157,7 +170,8 @@ def offset_only(cfg: Config, form: str, build: Path, dut: StrongArm,
 
 def plots(res: dict, folder: Path) -> list[Path]:
     """Offset histograms, one panel per Monte Carlo corner (top); decision delay against
-    temperature, one line per corner and supply, one panel per overdrive and netlist (bottom)."""
+    temperature, one line per corner and supply, one panel per overdrive, common mode and
+    netlist (bottom)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -167,7 +181,10 @@ def plots(res: dict, folder: Path) -> list[Path]:
     off = next(p for p in res["points"] if "offset_mv" in p)
     corners = list(off["offset_mv"])
     ods = sorted({p["overdrive_mv"] for p in pts}, reverse=True)
-    panels = [(od, "schematic", pts) for od in ods] + [(od, "extracted", ext) for od in ods if ext]
+    # 10 mV at every common mode; a smaller overdrive at the slow (lowest) common mode only
+    at_od = [(od, f) for od in ods for f in VCM_FRACS if od == ods[0] or f == VCM_FRACS[0]]
+    panels = [(od, f, net, at) for net, at in (("schematic", pts), ("extracted", ext)) if at
+              for od, f in at_od]
     cols = max(len(corners), len(panels))
     fig = plt.figure(figsize=(3.2 * cols + 1, 8), layout="constrained")
     top, bottom = fig.subfigures(2, 1)
@@ -180,8 +197,8 @@ def plots(res: dict, folder: Path) -> list[Path]:
         a.set_xlabel("input offset (mV)")
         if i == 0:
             a.set_ylabel("runs")
-    for b, (od, net, at) in zip(bottom.subplots(1, len(panels), squeeze=False)[0], panels):
-        at = [p for p in at if p["overdrive_mv"] == od]
+    for b, (od, f, net, at) in zip(bottom.subplots(1, len(panels), squeeze=False)[0], panels):
+        at = [p for p in at if p["overdrive_mv"] == od and p["vcm_frac"] == round(f, 4)]
         # A point that never decided (or whose flip-flop missed it) has no delay to draw.
         bad = [p for p in at if not (p["decided"] and p["ff_ok"])]
         plot_over_temperature(b, [p for p in at if p not in bad],
@@ -189,7 +206,7 @@ def plots(res: dict, folder: Path) -> list[Path]:
         if od == OD_SPEC_V * 1e3:
             b.axhline(1.0, color="r", lw=0.8, label="limit 1 ns")
         b.set_ylabel("clock to SR-latch output, worse edge (ns)")
-        b.set_title(f"Decision delay at {od:g} mV overdrive, {net}"
+        b.set_title(f"Delay at {od:g} mV, Vcm {f:g} VDD, {net}"
                     + (f"\n{len(bad)} of {len(at)} points undecided or not captured, not drawn"
                        if bad else ""), fontsize=9)
         b.legend(fontsize=6, ncol=2)

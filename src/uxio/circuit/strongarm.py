@@ -38,6 +38,34 @@ class TGate(Block):
 
 
 @dataclass(frozen=True)
+class Buffer1(Block):
+    """An inverter that watches a precharged-high latch output fall: its pull-up is a
+    low-threshold pfet, so it trips early; a regular pfet (|Vth| about 1.08 V at ss/-40 C,
+    VDD 1.62 V) let the output fall below 0.5 V before it answered."""
+
+    wn_um: float = 1.0
+    wp_um: float = 3.0
+    ln_um: float = 0.15
+    lp_um: float = 0.35
+    p_flavour: str = "pfet_01v8_lvt"
+
+    ports: ClassVar[tuple[str, ...]] = ("a", "y", "vdd", "vss")
+
+    def __post_init__(self) -> None:
+        require(self.p_flavour.startswith("pfet"), self, "p_flavour", self.p_flavour,
+                "the pull-up is p-type")
+        self.instances()
+
+    @property
+    def cell_name(self) -> str:
+        return "inv_lvtp"
+
+    def instances(self) -> list[Instance]:
+        return [wire(Mosfet(self.p_flavour, self.wp_um, self.lp_um), "MP", "y", "a", "vdd", "vdd"),
+                wire(nfet(self.wn_um, self.ln_um), "MN", "y", "a", "vss", "vss")]
+
+
+@dataclass(frozen=True)
 class DffFall(Block):
     """Master-slave transmission-gate flip-flop: q takes d on the falling edge of clk."""
 
@@ -73,28 +101,34 @@ class DffFall(Block):
 
 @dataclass(frozen=True)
 class StrongArm(Block):
-    """Sized from hand/strongarm.py: the input pair sets the offset (Pelgrom), the latch
-    devices are long enough that their mismatch, divided by the integration gain, stays below
-    the pair's, and the tail is wide (12 um) so the decision at 10 mV stays inside 1 ns after extraction."""
+    """Sized from hand/strongarm.py and the delay at the slow end of the common mode: the
+    PVT detector uses the comparator at 0.35..0.65 VDD, and at 0.4 VDD, ss, 0.9 VDD, -40 C the
+    lvt input pair (|Vth| about 0.6 V there) barely conducts. So the pair is wide (80 um) at
+    L = 0.35 um (the lvt device's threshold is lowest per unit drive there: reverse short-channel
+    effect), the tail wide (24 um), the latch nmos low-threshold (xn/xp need fall less before
+    they conduct), and the first output inverter trips early (lvt pull-up, skewed). Input area
+    42 um2 a device keeps the offset sigma near 2 mV (hand/strongarm.py, Monte Carlo)."""
 
-    w_in_um: float = 40.0
-    l_in_um: float = 0.5
-    nf_in: int = 8
+    w_in_um: float = 80.0
+    l_in_um: float = 0.35
+    nf_in: int = 16
     in_flavour: str = "nfet_01v8_lvt"
     w_inn_um: float | None = None  # width of the inn device when it differs (planted fault)
     w_latn_um: float = 4.0
     l_latn_um: float = 0.3
+    latn_flavour: str = "nfet_01v8_lvt"
     w_latp_um: float = 4.0
     l_latp_um: float = 0.3
-    w_tail_um: float = 12.0
-    nf_tail: int = 4
+    latp_flavour: str = "pfet_01v8"
+    w_tail_um: float = 24.0
+    nf_tail: int = 8
     w_pre_um: float = 1.0
-    # The decision path outn -> buf1 -> buf2 -> NAND -> sr_q drives ~45 fF of extracted wire
-    # plus the other NAND and the flip-flop: tapered about 2x a stage (logical effort). buf1 is
-    # 3.5x minimum: a minimum one let the NANDs' state-dependent load kick back into outn (a
-    # systematic offset of 0.85 mV at ss/-40C, against -0.07 mV at this size).
-    buf1: Inverter = field(default_factory=lambda: Inverter(1.5, 3.0))
-    buf2: Inverter = field(default_factory=lambda: Inverter(3.0, 6.0))
+    # The decision path outn -> buf1 -> buf2 -> NAND -> sr_q: buf1 watches outn fall (skewed
+    # up, lvt pull-up), buf2 watches bn1 rise (skewed down); buf1 large enough that the NANDs'
+    # state-dependent load does not kick back into outn (a systematic offset of 0.85 mV at
+    # ss/-40C with a minimum inverter there).
+    buf1: Inverter | Buffer1 = field(default_factory=lambda: Buffer1(0.6, 4.0))
+    buf2: Inverter = field(default_factory=lambda: Inverter(4.0, 3.0))
     sr: Nand2 = field(default_factory=lambda: Nand2(6.0, 6.0))
     dff: DffFall = field(default_factory=DffFall)
 
@@ -104,6 +138,10 @@ class StrongArm(Block):
     def __post_init__(self) -> None:
         require(self.in_flavour.startswith("nfet"), self, "in_flavour", self.in_flavour,
                 "the input pair is n-type")
+        require(self.latn_flavour.startswith("nfet"), self, "latn_flavour", self.latn_flavour,
+                "the latch's lower pair is n-type")
+        require(self.latp_flavour.startswith("pfet"), self, "latp_flavour", self.latp_flavour,
+                "the latch's upper pair is p-type")
         self.instances()
 
     @property
@@ -115,9 +153,13 @@ class StrongArm(Block):
         nf = self.nf_in
         return Mosfet(self.in_flavour, w, self.l_in_um, nf)
 
+    def latch_devices(self) -> tuple[Mosfet, Mosfet]:
+        """The latch's n and p devices."""
+        return (Mosfet(self.latn_flavour, self.w_latn_um, self.l_latn_um),
+                Mosfet(self.latp_flavour, self.w_latp_um, self.l_latp_um))
+
     def instances(self) -> list[Instance]:
-        latn = nfet(self.w_latn_um, self.l_latn_um)
-        latp = pfet(self.w_latp_um, self.l_latp_um)
+        latn, latp = self.latch_devices()
         pre = pfet(self.w_pre_um)
         return [
             wire(nfet(self.w_tail_um, nf=self.nf_tail), "MT", "tail", "clk", "vss", "vss"),

@@ -29,13 +29,12 @@ from uxio.kit.devices import nfet, pfet
 from uxio.kit.models import op_points, vth_mismatch_sigma_v
 
 
-def _ops(sa: StrongArm, vdd_v: float, corner: str, temp_c: float):
-    vcm = vdd_v / 2
-    latn = nfet(sa.w_latn_um, sa.l_latn_um)
-    latp = pfet(sa.w_latp_um, sa.l_latp_um)
+def _ops(sa: StrongArm, vdd_v: float, corner: str, temp_c: float, vcm_frac: float = 0.5):
+    vcm = vcm_frac * vdd_v
+    latn, latp = sa.latch_devices()
     tail = nfet(sa.w_tail_um, nf=sa.nf_tail)
-    inv_n = nfet(sa.buf1.wn_um, sa.buf1.l_um)
-    inv_p = pfet(sa.buf1.wp_um, sa.buf1.l_um)
+    buf = {i.name: i.cell for i in sa.buf1.instances()}
+    inv_n, inv_p = buf["MN"], buf["MP"]
     pre = pfet(sa.w_pre_um)
     return op_points((
         (sa.input_device("p"), vcm, vdd_v / 2),   # integration: source near ground
@@ -58,8 +57,9 @@ def offset_terms_mv(sa: StrongArm) -> dict[str, float]:
     """The 1-sigma contribution of each device pair, input referred (mV)."""
     a_n, a_p = gains(sa)
     s_in = vth_mismatch_sigma_v(sa.input_device("p"))
-    s_n = vth_mismatch_sigma_v(nfet(sa.w_latn_um, sa.l_latn_um))
-    s_p = vth_mismatch_sigma_v(pfet(sa.w_latp_um, sa.l_latp_um))
+    latn, latp = sa.latch_devices()
+    s_n = vth_mismatch_sigma_v(latn)
+    s_p = vth_mismatch_sigma_v(latp)
     r2 = math.sqrt(2)
     return {"input": 1e3 * r2 * s_in, "latch_n": 1e3 * r2 * s_n / a_n,
             "latch_p": 1e3 * r2 * s_p / a_p}
@@ -71,8 +71,8 @@ def offset_sigma_mv(sa: StrongArm) -> float:
 
 
 def delay_parts_ns(sa: StrongArm, overdrive_v: float, vdd_v: float = 1.8, corner: str = "tt",
-                   temp_c: float = 27.0) -> dict[str, float]:
-    o_in, o_n, o_p, o_t, o_in_n, o_in_p, o_pre = _ops(sa, vdd_v, corner, temp_c)
+                   temp_c: float = 27.0, vcm_frac: float = 0.5) -> dict[str, float]:
+    o_in, o_n, o_p, o_t, o_in_n, o_in_p, o_pre = _ops(sa, vdd_v, corner, temp_c, vcm_frac)
     i_half = min(o_in.id_a, o_t.id_a / 2)
     # Node capacitances: drains and gates that hang on each node (gate-drain and junction
     # charge taken as half a device's cgg).
@@ -90,9 +90,9 @@ def delay_parts_ns(sa: StrongArm, overdrive_v: float, vdd_v: float = 1.8, corner
 
 
 def delay_ns(sa: StrongArm, overdrive_v: float, vdd_v: float = 1.8, corner: str = "tt",
-             temp_c: float = 27.0) -> float:
-    """Clock 50% to SR-latch output 50% at the given overdrive (ns)."""
-    return sum(delay_parts_ns(sa, overdrive_v, vdd_v, corner, temp_c).values())
+             temp_c: float = 27.0, vcm_frac: float = 0.5) -> float:
+    """Clock 50% to SR-latch output 50% at the given overdrive and input common mode (ns)."""
+    return sum(delay_parts_ns(sa, overdrive_v, vdd_v, corner, temp_c, vcm_frac).values())
 
 
 def kickback_mv(sa: StrongArm, c_source_f: float, vdd_v: float = 1.8, corner: str = "tt",

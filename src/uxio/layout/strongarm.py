@@ -27,7 +27,8 @@ from uxio.kit.rules import r, snap, snap_up
 from uxio.layout.floorplan import Column, FlatDevice, columns, flatten, half
 from uxio.layout.geom import Box, Pin, Primitive, rect
 from uxio.layout.primitives import primitive
-from uxio.layout.route import END_UM, PITCH_UM, Span, assign_tracks, pin, stub, track
+from uxio.layout.route import (END_UM, PITCH_UM, WIRE_UM, Span, assign_tracks, pin, stub,
+                               track)
 from uxio.views.gds import (COL_GAP_UM, PIN_LEN_UM, ROW_GAP_UM, TIER_GAP_UM, BlockLayout,
                             _column_nets, _finish, _place_columns, _stubs, _wells)
 
@@ -45,6 +46,10 @@ SWAP.update({v: k for k, v in SWAP.items()})
 LEFT_PINS = {"outn", "inp", "clk", "vdd", "vss", "sr_q"}  # ports pinned at x = 0
 RIGHT_PINS = {"outp", "inn"}
 LATCH = {"sr_q", "sr_qb", "XS1/x", "XS2/x"}  # their twins, pinned at the mirrored right edge
+# The core's supply rails take this many track slots each: at one track's width (0.26 um)
+# their resistance cost 0.08 ns of extracted delay at ss/0.9 VDD/125 C.
+RAILS = {"vss": 3, "vdd": 3}
+RAIL_W_UM = {n: WIRE_UM + (k - 1) * PITCH_UM for n, k in RAILS.items()}
 
 
 def _twin(name: str) -> str:
@@ -166,16 +171,21 @@ def layout(sa: StrongArm, name: str | None = None) -> BlockLayout:
             if set(lo) != set(TRACKS):
                 raise ValueError(f"core nets {sorted(lo)} are not the tracks {sorted(TRACKS)}")
             spans = _core_spans(placed, lo, hi, spine_x)
-            tracks = {n: k for k, n in enumerate(TRACKS)}
+            tracks, k = {}, 0.0
+            for n in TRACKS:  # a rail's track sits in the middle of its slots
+                tracks[n] = k + (RAILS.get(n, 1) - 1) / 2
+                k += RAILS.get(n, 1)
+            n_slots = round(k)
         else:
             routed = [n for n in lo if n_stubs[n] > 1 or n in here_pins or n in spine_x]
             spans = [Span(n, 0.0 if n in here_pins else
                           min(lo[n], spine_x.get(n, math.inf)) - END_UM, hi[n] + END_UM)
                      for n in routed]
             tracks = assign_tracks(spans)
+            n_slots = max(len(set(tracks.values())), 1)
         n_h = max(height(c.n) for c in cols)
         p_h = max(height(c.p) for c in cols)
-        ch_h = snap_up(2 * ROW_GAP_UM + max(len(set(tracks.values())), 1) * PITCH_UM)
+        ch_h = snap_up(2 * ROW_GAP_UM + n_slots * PITCH_UM)
         track_y = {n: snap(y_base + n_h + ROW_GAP_UM + PITCH_UM / 2 + k * PITCH_UM)
                    for n, k in tracks.items()}
         for col, _, _, ps in placed:
@@ -195,6 +205,9 @@ def layout(sa: StrongArm, name: str | None = None) -> BlockLayout:
         for sp in spans:
             y = track_y[sp.net]
             track(cell, y, sp.x0, sp.x1)
+            if is_core and sp.net in RAILS:
+                rect(cell, "met1", (snap(sp.x0), snap(y - RAIL_W_UM[sp.net] / 2), snap(sp.x1),
+                                    snap(y + RAIL_W_UM[sp.net] / 2)))
             if sp.net in spine_x:
                 spine_ys.setdefault(sp.net, []).append(y)
             if sp.net in here_pins:
