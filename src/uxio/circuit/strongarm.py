@@ -38,34 +38,6 @@ class TGate(Block):
 
 
 @dataclass(frozen=True)
-class Buffer1(Block):
-    """An inverter that watches a precharged-high latch output fall: its pull-up is a
-    low-threshold pfet, so it trips early; a regular pfet (|Vth| about 1.08 V at ss/-40 C,
-    VDD 1.62 V) let the output fall below 0.5 V before it answered."""
-
-    wn_um: float = 1.0
-    wp_um: float = 3.0
-    ln_um: float = 0.15
-    lp_um: float = 0.35
-    p_flavour: str = "pfet_01v8_lvt"
-
-    ports: ClassVar[tuple[str, ...]] = ("a", "y", "vdd", "vss")
-
-    def __post_init__(self) -> None:
-        require(self.p_flavour.startswith("pfet"), self, "p_flavour", self.p_flavour,
-                "the pull-up is p-type")
-        self.instances()
-
-    @property
-    def cell_name(self) -> str:
-        return "inv_lvtp"
-
-    def instances(self) -> list[Instance]:
-        return [wire(Mosfet(self.p_flavour, self.wp_um, self.lp_um), "MP", "y", "a", "vdd", "vdd"),
-                wire(nfet(self.wn_um, self.ln_um), "MN", "y", "a", "vss", "vss")]
-
-
-@dataclass(frozen=True)
 class DffFall(Block):
     """Master-slave transmission-gate flip-flop: q takes d on the falling edge of clk."""
 
@@ -106,8 +78,8 @@ class StrongArm(Block):
     lvt input pair (|Vth| about 0.6 V there) barely conducts. So the pair is wide (80 um) at
     L = 0.35 um (the lvt device's threshold is lowest per unit drive there: reverse short-channel
     effect), the tail wide (24 um), the latch nmos low-threshold (xn/xp need fall less before
-    they conduct), and the first output inverter trips early (lvt pull-up, skewed). Input area
-    42 um2 a device keeps the offset sigma near 2 mV (hand/strongarm.py, Monte Carlo)."""
+    they conduct). Input area 28 um2 a device keeps the offset sigma near 2 mV
+    (hand/strongarm.py, Monte Carlo)."""
 
     w_in_um: float = 80.0
     l_in_um: float = 0.35
@@ -123,12 +95,14 @@ class StrongArm(Block):
     w_tail_um: float = 24.0
     nf_tail: int = 8
     w_pre_um: float = 1.0
-    # The decision path outn -> buf1 -> buf2 -> NAND -> sr_q: buf1 watches outn fall (skewed
-    # up, lvt pull-up), buf2 watches bn1 rise (skewed down); buf1 large enough that the NANDs'
-    # state-dependent load does not kick back into outn (a systematic offset of 0.85 mV at
-    # ss/-40C with a minimum inverter there).
-    buf1: Inverter | Buffer1 = field(default_factory=lambda: Buffer1(0.6, 4.0))
-    buf2: Inverter = field(default_factory=lambda: Inverter(4.0, 3.0))
+    # The decision path outn -> buf1 -> buf2 -> NAND -> sr_q drives ~45 fF of extracted wire
+    # plus the other NAND and the flip-flop: tapered about 2x a stage (logical effort). buf1 is
+    # 3.5x minimum: a minimum one let the NANDs' state-dependent load kick back into outn (a
+    # systematic offset of 0.85 mV at ss/-40C, against -0.07 mV at this size). A skewed buf1
+    # with an lvt pull-up (trips earlier: 0.04 ns less at ss/0.9 VDD/-40 C/Vcm 0.4 VDD) kicked
+    # back more: -0.37 mV systematic offset there, which the behavioural model cannot follow.
+    buf1: Inverter = field(default_factory=lambda: Inverter(1.5, 3.0))
+    buf2: Inverter = field(default_factory=lambda: Inverter(3.0, 6.0))
     sr: Nand2 = field(default_factory=lambda: Nand2(6.0, 6.0))
     dff: DffFall = field(default_factory=DffFall)
 

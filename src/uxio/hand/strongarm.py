@@ -13,7 +13,9 @@ Delay at overdrive Vod (clock 50% to SR-latch output 50%):
     t2 = C_o |Vthp| / (I_T/2)          outputs fall until the latch pmos conduct
     dV0 = |Vthp| (gm/Id)_in Vod        differential output when regeneration starts
     t3 = tau ln((VDD/2) / dV0),  tau = C_o / (gm_n + gm_p)   regeneration of the latch
-    t4 = 3 gate delays (two buffer inverters and a NAND), each C_gate VDD/2 / I_on
+    t4 = two buffer inverters and a NAND by logical effort, each stage (g h + p) C_in VDD/2 / I_on
+         with fanout h = 2 (the chain is tapered 2x), g = 1 and p = 1 for an inverter, g = 4/3
+         and p = 2 for the NAND; C_in and I_on of buf1 (the stages scale together)
 Kickback on an input node of capacitance C_src: the input device's drain swings a full VDD
 at each clock edge; with its gate-drain charge taken as half its cgg at Vgs = 0 (overlap and
 fringe), the node steps by 0.5 cgg0 VDD / (C_src + cgg0).
@@ -84,9 +86,11 @@ def delay_parts_ns(sa: StrongArm, overdrive_v: float, vdd_v: float = 1.8, corner
     dv0 = o_p.vth_v * o_in.gm_over_id * abs(overdrive_v)
     tau = c_o / (o_n.gm_s + o_p.gm_s)
     t3 = tau * math.log(max(vdd_v / 2 / dv0, 1.0))
-    c_gate = 2 * (o_in_n.cgg_f + o_in_p.cgg_f)
-    t_gate = c_gate * vdd_v / 2 / min(o_in_n.id_a, o_in_p.id_a)
-    return {"t_x": t1 * 1e9, "t_out": t2 * 1e9, "t_regen": t3 * 1e9, "t_logic": 3 * t_gate * 1e9}
+    c_in = o_in_n.cgg_f + o_in_p.cgg_f
+    t_unit = c_in * vdd_v / 2 / min(o_in_n.id_a, o_in_p.id_a)
+    efforts = (2 + 1) + (2 + 1) + (4 / 3 * 2 + 2)  # inverter, inverter, NAND
+    return {"t_x": t1 * 1e9, "t_out": t2 * 1e9, "t_regen": t3 * 1e9,
+            "t_logic": efforts * t_unit * 1e9}
 
 
 def delay_ns(sa: StrongArm, overdrive_v: float, vdd_v: float = 1.8, corner: str = "tt",
