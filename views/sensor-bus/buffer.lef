@@ -6,14 +6,14 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 619.160 BY 264.860 ;
+  SIZE 500.480 BY 328.780 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 371.780 0.000 372.040 0.320 ;
+        RECT 204.800 0.000 205.060 0.320 ;
     END
   END clk
   PIN din
@@ -21,7 +21,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 372.240 0.000 372.500 0.320 ;
+        RECT 205.260 0.000 205.520 0.320 ;
     END
   END din
   PIN oe
@@ -29,7 +29,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 373.620 0.000 373.880 0.320 ;
+        RECT 206.640 0.000 206.900 0.320 ;
     END
   END oe
   PIN pad
@@ -37,7 +37,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 382.930 0.000 384.930 264.860 ;
+        RECT 215.950 0.000 217.950 328.780 ;
     END
   END pad
   PIN vddi
@@ -45,7 +45,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 377.730 0.000 379.730 264.860 ;
+        RECT 210.750 0.000 212.750 328.780 ;
     END
   END vddi
   PIN vddio
@@ -53,7 +53,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 380.330 0.000 382.330 264.860 ;
+        RECT 213.350 0.000 215.350 328.780 ;
     END
   END vddio
   PIN vss
@@ -61,21 +61,21 @@ MACRO buffer
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 375.130 0.000 377.130 264.860 ;
+        RECT 208.150 0.000 210.150 328.780 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 619.160 264.860 0.000 264.860 0.000 0.000 619.160 0.000 ;
+      POLYGON 500.480 328.780 0.000 328.780 0.000 0.000 500.480 0.000 ;
     LAYER met1 ;
-      POLYGON 619.160 264.860 0.000 264.860 0.000 0.000 619.160 0.000 ;
+      POLYGON 500.480 328.780 0.000 328.780 0.000 0.000 500.480 0.000 ;
     LAYER met2 ;
-      POLYGON 372.640 0.000 373.480 0.000 373.480 0.460 374.020 0.460 374.020 0.000 619.160 0.000 619.160 264.860 0.000 264.860 0.000 0.000 371.640 0.000 371.640 0.460 372.640 0.460 ;
+      POLYGON 205.660 0.000 206.500 0.000 206.500 0.460 207.040 0.460 207.040 0.000 500.480 0.000 500.480 328.780 0.000 328.780 0.000 0.000 204.660 0.000 204.660 0.460 205.660 0.460 ;
     LAYER met3 ;
-      POLYGON 619.160 264.860 0.000 264.860 0.000 0.000 619.160 0.000 ;
+      POLYGON 500.480 328.780 0.000 328.780 0.000 0.000 500.480 0.000 ;
     LAYER met4 ;
-      POLYGON 374.830 264.860 0.000 264.860 0.000 0.000 374.830 0.000 ;
-      POLYGON 619.160 264.860 385.230 264.860 385.230 0.000 619.160 0.000 ;
+      POLYGON 207.850 328.780 0.000 328.780 0.000 0.000 207.850 0.000 ;
+      POLYGON 500.480 328.780 218.250 328.780 218.250 0.000 500.480 0.000 ;
   END
 END buffer
 
