@@ -55,8 +55,11 @@ LAID_OUT = ("strongarm", "ctcomp")
 LAID_OUT_OPEN = LAID_OUT + ("buffer",)
 
 
-def view_files(config: str) -> dict[Path, str]:
-    """Every committed view of a configuration, as path -> text, from the generator."""
+def view_files(config: str, measure: bool = False) -> dict[Path, str]:
+    """Every committed view of a configuration, as path -> text, from the generator. The
+    buffer's slew dataset is measured again (measure) when the design changed under it; else
+    it shows as drifted (uxio.agree.buffer_sr)."""
+    from uxio.agree import buffer_sr
     from uxio.circuit.logic_control import LogicControl
     from uxio.views.gds import layout
     from uxio.views.lef import lef
@@ -70,6 +73,7 @@ def view_files(config: str) -> dict[Path, str]:
             files[VIEWS / config / f"{name}.lef"] = lef(layout(mod.block(cfg)))
     files[VIEWS / config / "logic_control.v"] = verilog(LogicControl())
     files[VIEWS / config / "buffer.lef"] = buffer_lef(cfg)
+    files.update(buffer_sr.view_texts(cfg, VIEWS, BUILD, measure))
     files.update(reused_views(cfg, files))
     return files
 
@@ -145,7 +149,7 @@ def cmd_layout(args: argparse.Namespace) -> int:
 
 def cmd_views(args: argparse.Namespace) -> int:
     configs = list(CONFIGS) if args.config == "all" else [get_config(args.config).name]
-    files = {p: t for c in configs for p, t in view_files(c).items()}
+    files = {p: t for c in configs for p, t in view_files(c, measure=not args.check).items()}
     if args.check:
         stale = [str(p.relative_to(REPO)) for p, t in files.items()
                  if not p.is_file() or p.read_text() != t]
@@ -209,7 +213,13 @@ def datasheet(name: str, res: dict, folder: Path) -> list[Path]:
     plots = mod.plots(res, folder) if hasattr(mod, "plots") else []
     csvs = write_csvs(res, folder)
     md = folder / "datasheet.md"
-    md.write_text(render_datasheet(res, plots, csvs))
+    text = render_datasheet(res, plots, csvs)
+    dataset = VIEWS / res.get("config", "default") / "buffer_sr.csv"
+    if name == "buffer" and dataset.is_file():  # the slew model, fitted from its dataset
+        from uxio.agree.buffer_sr import datasheet_section
+        text += "\n" + datasheet_section(dataset.read_text(), folder)
+        plots = [*plots, folder / "buffer_sr_fit.png"]
+    md.write_text(text)
     return [md, *plots, *csvs]
 
 

@@ -35,7 +35,7 @@ def run_all(cfg, build, form: str = "short", views_dir=None,
     import json
     from pathlib import Path
 
-    from uxio.agree import comparators, logic
+    from uxio.agree import buffer_sr, comparators, logic
     from uxio.circuit.ctcomp import CtComparator
     from uxio.circuit.logic_control import LogicControl
     from uxio.circuit.strongarm import StrongArm
@@ -46,12 +46,6 @@ def run_all(cfg, build, form: str = "short", views_dir=None,
     results = [logic.check(cfg, build),
                comparators.check_strongarm(comparators.strongarm_transistor(cfg, build, form=form)),
                comparators.check_ctcomp(cfg, build)]
-    out = build / cfg.name / "agree.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps([{"what": r.what, "ok": r.ok, "compared": r.compared,
-                                "max_error": r.max_error, "failures": r.failures,
-                                "models": {k: dataclasses.asdict(m) for k, m in r.models.items()}}
-                               for r in results], indent=1))
     tt = [next(iter(r.models.values())) for r in results[1:]]
     fresh = {"logic_control.v": verilog(LogicControl()),
              "strongarm.va": strongarm_va(StrongArm(), tt[0]),
@@ -63,6 +57,14 @@ def run_all(cfg, build, form: str = "short", views_dir=None,
             for name, text in fresh.items():
                 (views_dir / name).write_text(text)
         results.append(committed_views(views_dir, fresh))
+        # the buffer's slew views: its dataset and fit are views of their own (`uxio views`)
+        results += buffer_sr.check(cfg, build, form, views_dir.parent)
+    out = build / cfg.name / "agree.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps([{"what": r.what, "ok": r.ok, "compared": r.compared,
+                                "max_error": r.max_error, "failures": r.failures,
+                                "models": {k: dataclasses.asdict(m) for k, m in r.models.items()}}
+                               for r in results], indent=1))
     return results
 
 

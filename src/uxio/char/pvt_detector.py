@@ -34,21 +34,25 @@ def block(cfg: Config) -> PvtDetector:
     return PvtDetector()
 
 
-def decks(cfg: Config, dut: PvtDetector, net: Path, sub: str) -> list[Job]:
+def decks(cfg: Config, dut: PvtDetector, net: Path, sub: str,
+          scales: tuple[float, ...] | None = None,
+          temps_c: tuple[float, ...] | None = None) -> list[Job]:
+    """One deck per corner; scales and temps_c default to the configuration's PVT grid (the
+    buffer's slew dataset asks for a denser one)."""
     names = SubcktNames(dut)
     emit_subckts(dut, names)
-    lo, hi = 1 - cfg.vdd_tol, 1 + cfg.vdd_tol
-    scales = (lo, 1.0, hi)
+    scales = scales or (1 - cfg.vdd_tol, 1.0, 1 + cfg.vdd_tol)
+    temps_c = temps_c or cfg.temps_c
     jobs = []
     for corner in cfg.corners:
         deck = render("pvt_detector_map.cir", models=model_lib_line(corner), netlist=net,
                       subckt=sub, ladder=names(dut.ladder), vdd_nom_v=cfg.vdd_int_v,
                       period_s=PERIOD_S, tstop_s=1.5 * PERIOD_S + 1.5e-9,
                       t_code_s=1.5 * PERIOD_S + 1e-9,
-                      temps_c=" ".join(f"{t:g}" for t in cfg.temps_c),
+                      temps_c=" ".join(f"{t:g}" for t in temps_c),
                       vdd_scales=" ".join(f"{s:g}" for s in scales),
                       ref_w_um=hand.REF_W_UM, ref_l_um=hand.REF_L_UM)
-        jobs.append(Job(corner, deck, len(scales) * len(cfg.temps_c)))
+        jobs.append(Job(corner, deck, len(scales) * len(temps_c)))
     return jobs
 
 

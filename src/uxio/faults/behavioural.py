@@ -17,3 +17,17 @@ FACTOR = 1.3
 
 def perturb_strongarm(model: StrongArmModel) -> StrongArmModel:
     return replace(model, **{FIELD: getattr(model, FIELD) * FACTOR})
+
+
+# The buffer's slew model: the constant term of ln SR of the 3.6 V mode's rising edge, moved by
+# ln 1.2: every such edge 20 % faster, twice the 10 % the agreement allows; the kind of drift a
+# model shows that was left behind when the output stage was resized.
+SR_PARAM = "k36rs0"
+SR_FACTOR = 1.2
+
+
+def perturb_buffer_sr(params: dict[str, float]) -> dict[str, float]:
+    """The .model card override (name -> value) that plants the fault, from the fitted
+    parameters (uxio.views.buffer_sr.va_param_names)."""
+    import math
+    return {SR_PARAM: params[SR_PARAM] + math.log(SR_FACTOR)}

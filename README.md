@@ -81,7 +81,8 @@ report (each stage's time, the slowest tests) and the open-figures list. Target:
 
     uxio spec [--json]                   the specification table, brief's figure beside the limit
     uxio netlist BLOCK [--config C]      a block's SPICE netlist
-    uxio views [--config C] [--check]    write (or check) the committed views (.spice, .lef, .v)
+    uxio views [--config C] [--check]    write (or check) the committed views (.spice, .lef, .v,
+                                         and the buffer's slew dataset and models: see below)
     uxio char BLOCK|all [--short|--full] [--config C] [--publish]
     uxio check [--config C] [--strict] [--release]
                                          results against the table, then the open-figures list
@@ -142,6 +143,16 @@ Results (`results.json`) hold per spec row: `id`, `value`, `unit`, `worst` (corn
   leg switching) over PRBS7, OE and receive with an outside driver, AND the VDDIO mode ramps
   1.8 <-> 3.6 V that a power-up passes through; each window is reported on its own too.
   Leakage is measured on the pad side with every leg gate at its off rail (what OE low leaves).
+- The buffer's slew rate in closed form (issue 13): `views/<config>/buffer_sr.csv` is a measured
+  table (OutputBuffer with the transistor PVT detector's code at each point, 5 corners coded
+  P_N/P_P by what their devices measurably do x VDD_int 1.62..1.98 V (5) x -40..125 C (5) x both
+  VDDIO modes, rise and fall; its header carries a fingerprint of the netlists, load and bench).
+  `buffer_sr.va` (OpenVAF) and `buffer_sr.v` (Icarus) are least-squares fits of ln SR and
+  ln delay over a physics basis, re-emitted from the CSV by `uxio views`. When a dataclass
+  changes the fingerprint, `uxio views --check` reports the CSV drifted and `uxio views`
+  measures it again (about 15 min per distinct design on 2 free cores; configurations with the
+  same design share it). `uxio agree` holds both models against fresh transistor runs at
+  held-out points (short: 3 points x 2 modes; `--full`: all 25). See agree/buffer_sr.py.
 - Planted faults measured inside a characterization (the MP18-opened leakage) are listed by
   `uxio check` as FAULT MISSED while the row's check does not catch them.
 
