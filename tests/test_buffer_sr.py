@@ -101,3 +101,10 @@ def test_resized_output_stage_fails_until_the_views_are_regenerated(monkeypatch)
     monkeypatch.setattr(sr.cb, "block", lambda cfg: resized)
     assert sr.view_texts(CFG, VIEWS, OUT, measure_it=False) == {
         VIEWS / CFG.name / "buffer_sr.csv": sr.STALE}
+
+
+def test_datasheet_section_shows_formula_quality_and_plot(tmp_path):
+    text = sr.datasheet_section(TEXT, tmp_path)
+    assert (tmp_path / "buffer_sr_fit.png").stat().st_size > 10_000
+    assert "| R2, held out |" in text and "0.987" in text and "0.21" in text
+    assert all(f"| {t} |" in text for t in vs.TERMS)

@@ -59,7 +59,9 @@ FIT_GATE = 0.10    # the brief's: the formula's worst held-out slew error
 # Agreement tolerances (relative unless named):
 SR_TOL = 0.10      # the issue's gate on the fit's held-out error; the model adds little to it
 DELAY_TOL = 0.10   # 10 % of a 2-4 ns delay: 0.2-0.4 ns, a tenth of the 10 ns bit
-DUTY_TOL_PCT = 1.0  # duty points (the spec's window is 45..55 %)
+# duty points: the delay fits' held-out error (<= ~5 % of <= 3.5 ns) on both edges in opposite
+# directions moves the 20 ns period's duty by 1.75 points; the spec's window is 45..55 %
+DUTY_TOL_PCT = 2.0
 DATA_TOL = 0.02    # a fresh transistor run against the committed dataset: simulator noise
 
 
@@ -166,7 +168,7 @@ def figures(cfg: Config, p: dict, r: dict) -> dict:
 
 
 def run_points(cfg: Config, points: list[dict], dut_for, what: str,
-               load_f: float | None = None, per_job: int = 25) -> list[dict]:
+               load_f: float | None = None, per_job: int = 10) -> list[dict]:
     """Simulate points (grouped by corner, per_job runs a process) with dut_for(corner)."""
     jobs, order = [], []
     for corner in dict.fromkeys(p["corner"] for p in points):
