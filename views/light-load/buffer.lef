@@ -6,7 +6,7 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 389.160 BY 881.620 ;
+  SIZE 461.380 BY 916.300 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
@@ -37,7 +37,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 16.770 0.000 18.770 881.620 ;
+        RECT 16.770 0.000 18.770 916.300 ;
     END
   END pad
   PIN vddi
@@ -45,7 +45,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 11.570 0.000 13.570 881.620 ;
+        RECT 11.570 0.000 13.570 916.300 ;
     END
   END vddi
   PIN vddio
@@ -53,7 +53,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 14.170 0.000 16.170 881.620 ;
+        RECT 14.170 0.000 16.170 916.300 ;
     END
   END vddio
   PIN vss
@@ -61,21 +61,21 @@ MACRO buffer
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 8.970 0.000 10.970 881.620 ;
+        RECT 8.970 0.000 10.970 916.300 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 389.160 881.620 0.000 881.620 0.000 0.000 389.160 0.000 ;
+      POLYGON 461.380 916.300 0.000 916.300 0.000 0.000 461.380 0.000 ;
     LAYER met1 ;
-      POLYGON 389.160 881.620 0.000 881.620 0.000 0.000 389.160 0.000 ;
+      POLYGON 461.380 916.300 0.000 916.300 0.000 0.000 461.380 0.000 ;
     LAYER met2 ;
-      POLYGON 6.480 0.000 7.320 0.000 7.320 0.460 7.860 0.460 7.860 0.000 389.160 0.000 389.160 881.620 0.000 881.620 0.000 0.000 5.480 0.000 5.480 0.460 6.480 0.460 ;
+      POLYGON 6.480 0.000 7.320 0.000 7.320 0.460 7.860 0.460 7.860 0.000 461.380 0.000 461.380 916.300 0.000 916.300 0.000 0.000 5.480 0.000 5.480 0.460 6.480 0.460 ;
     LAYER met3 ;
-      POLYGON 389.160 881.620 0.000 881.620 0.000 0.000 389.160 0.000 ;
+      POLYGON 461.380 916.300 0.000 916.300 0.000 0.000 461.380 0.000 ;
     LAYER met4 ;
-      POLYGON 8.670 881.620 0.000 881.620 0.000 0.000 8.670 0.000 ;
-      POLYGON 389.160 881.620 19.070 881.620 19.070 0.000 389.160 0.000 ;
+      POLYGON 8.670 916.300 0.000 916.300 0.000 0.000 8.670 0.000 ;
+      POLYGON 461.380 916.300 19.070 916.300 19.070 0.000 461.380 0.000 ;
   END
 END buffer
 

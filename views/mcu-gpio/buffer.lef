@@ -6,7 +6,7 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 432.860 BY 1021.360 ;
+  SIZE 461.380 BY 1055.700 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
@@ -37,7 +37,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 16.770 0.000 18.770 1021.360 ;
+        RECT 16.770 0.000 18.770 1055.700 ;
     END
   END pad
   PIN vddi
@@ -45,7 +45,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 11.570 0.000 13.570 1021.360 ;
+        RECT 11.570 0.000 13.570 1055.700 ;
     END
   END vddi
   PIN vddio
@@ -53,7 +53,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 14.170 0.000 16.170 1021.360 ;
+        RECT 14.170 0.000 16.170 1055.700 ;
     END
   END vddio
   PIN vss
@@ -61,21 +61,21 @@ MACRO buffer
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 8.970 0.000 10.970 1021.360 ;
+        RECT 8.970 0.000 10.970 1055.700 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 432.860 1021.360 0.000 1021.360 0.000 0.000 432.860 0.000 ;
+      POLYGON 461.380 1055.700 0.000 1055.700 0.000 0.000 461.380 0.000 ;
     LAYER met1 ;
-      POLYGON 432.860 1021.360 0.000 1021.360 0.000 0.000 432.860 0.000 ;
+      POLYGON 461.380 1055.700 0.000 1055.700 0.000 0.000 461.380 0.000 ;
     LAYER met2 ;
-      POLYGON 6.480 0.000 7.320 0.000 7.320 0.460 7.860 0.460 7.860 0.000 432.860 0.000 432.860 1021.360 0.000 1021.360 0.000 0.000 5.480 0.000 5.480 0.460 6.480 0.460 ;
+      POLYGON 6.480 0.000 7.320 0.000 7.320 0.460 7.860 0.460 7.860 0.000 461.380 0.000 461.380 1055.700 0.000 1055.700 0.000 0.000 5.480 0.000 5.480 0.460 6.480 0.460 ;
     LAYER met3 ;
-      POLYGON 432.860 1021.360 0.000 1021.360 0.000 0.000 432.860 0.000 ;
+      POLYGON 461.380 1055.700 0.000 1055.700 0.000 0.000 461.380 0.000 ;
     LAYER met4 ;
-      POLYGON 8.670 1021.360 0.000 1021.360 0.000 0.000 8.670 0.000 ;
-      POLYGON 432.860 1021.360 19.070 1021.360 19.070 0.000 432.860 0.000 ;
+      POLYGON 8.670 1055.700 0.000 1055.700 0.000 0.000 8.670 0.000 ;
+      POLYGON 461.380 1055.700 19.070 1055.700 19.070 0.000 461.380 0.000 ;
   END
 END buffer
 

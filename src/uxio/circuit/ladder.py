@@ -69,6 +69,10 @@ class RefLadder(Block):
         taps = sorted(self.fracs().items(), key=lambda kv: -kv[1])
         return [("vdd", 1.0)] + taps + [("vss", 0.0)]
 
+    def chain_frac(self, node: str) -> float:
+        """Fraction of VDD at a node of the chain (vdd 1, vss 0)."""
+        return dict(self.chain())[node]
+
     def segments(self) -> list[tuple[str, str, ResXhighPo]]:
         nodes = self.chain()
         segs = []

@@ -2,12 +2,15 @@
 
 P-type: a pmos charges a capacitor from 0 V while clk is low (half a period); at the
 rising clock edge two StrongARMs compare Vc1 with Vref1 and Vref2; the capacitor is reset to 0 V
-by two series nmos, on while both clk and a delayed clk are high (so only after the
-comparators have sampled, and released exactly at the falling edge). A slow pmos
+by ONE wide nmos whose gate is clk AND a delayed clk (a NAND and a driver, ResetPhase), so the
+reset starts only after the comparators have sampled and ends one gate delay after the
+falling edge. Two series resets (the first design) into the MiM did not finish inside the
+phase: in a free-running clock the start level drifted over cycles and the code went wrong
+from the second cycle on; the single reset settles to well under a mV every cycle. A slow pmos
 leaves Vc1 low, so PF = Vc1 < Vref1 and PS = Vc1 < Vref2: a 1 asks for a compensation leg, as
 in the paper's Table 2 reading (FF: 0000, TT: PF = NF = 1, SS: 1111).
 N-type (the dual, so that the nmos's own pull-down strength is sensed): the capacitor is
-precharged to VDD (series pmos, same timing) and an nmos discharges it while clk is low; NF = Vc2 > Vref4,
+precharged to VDD (one wide pmos, same timing) and an nmos discharges it while clk is low; NF = Vc2 > Vref4,
 NS = Vc2 > Vref3. The StrongARM flip-flops hold the code from the falling clock edge on.
 
 Departure from the paper, measured: its capacitor is a MOS capacitor whose value rises with
@@ -27,7 +30,7 @@ from dataclasses import dataclass, field
 from typing import ClassVar
 
 from uxio.circuit.block import Block, Instance, wire
-from uxio.circuit.cells import Inverter
+from uxio.circuit.cells import Inverter, Nand2
 from uxio.circuit.ladder import RefLadder
 from uxio.circuit.strongarm import StrongArm
 from uxio.kit.devices import CapMimM3, Mosfet, nfet, pfet, require
@@ -66,12 +69,44 @@ class ClockDelay(Block):
 
 
 @dataclass(frozen=True)
+class ResetPhase(Block):
+    """rst = clk AND the delayed clk (its complement after an even number of drivers): the
+    reset gate.
+    The NAND releases the reset one gate delay after the falling clock edge, whatever the
+    delay chain does, so the charge time is the half period less that gate delay."""
+
+    delay: ClockDelay = field(default_factory=ClockDelay)
+    nand: Nand2 = field(default_factory=Nand2)
+    drivers: tuple[Inverter, ...] = (Inverter(2.0, 4.0),)
+
+    ports: ClassVar[tuple[str, ...]] = ("clk", "rst", "vdd", "vss")
+
+    def __post_init__(self) -> None:
+        require(1 <= len(self.drivers) <= 4, self, "drivers", len(self.drivers), "1..4 inverters")
+        self.instances()
+
+    @property
+    def cell_name(self) -> str:
+        return "rstphase"
+
+    def instances(self) -> list[Instance]:
+        n = len(self.drivers)
+        nets = ["rb"] + [f"r{k}" for k in range(1, n)] + ["rst"]
+        return [wire(self.delay, "XD", "clk", "clkd", "vdd", "vss"),
+                wire(self.nand, "XN", "clk", "clkd", "rb", "vdd", "vss"),
+                *[wire(inv, f"I{k}", nets[k], nets[k + 1], "vdd", "vss")
+                  for k, inv in enumerate(self.drivers)]]
+
+
+@dataclass(frozen=True)
 class PDetector(Block):
     charger: Mosfet = field(default_factory=lambda: pfet(CHARGER_W_UM))
-    reset: Mosfet = field(default_factory=lambda: nfet(8.0, nf=2))
+    # one reset device: R_on x C about 0.3 ns at ss 1.62 V, so the ~4 ns reset window is
+    # over 10 time constants
+    reset: Mosfet = field(default_factory=lambda: nfet(32.0, nf=4))
     cap: CapMimM3 = field(default_factory=lambda: CapMimM3(30.0, 30.0, mult=4))
     comp: StrongArm = field(default_factory=StrongArm)
-    delay: ClockDelay = field(default_factory=ClockDelay)
+    phase: ResetPhase = field(default_factory=ResetPhase)
 
     ports: ClassVar[tuple[str, ...]] = ("clk", "vref_hi", "vref_lo", "ps", "pf", "vc", "vdd",
                                         "vss")
@@ -87,12 +122,9 @@ class PDetector(Block):
 
     def instances(self) -> list[Instance]:
         return [
-            wire(self.delay, "XD", "clk", "clkd", "vdd", "vss"),
+            wire(self.phase, "XR", "clk", "rst", "vdd", "vss"),
             wire(self.charger, "MCH", "vc", "clk", "vdd", "vdd"),
-            # two resets in series: on only while clk AND the delayed clk are high, so the
-            # reset releases exactly at the falling edge and the charge time is half a period
-            wire(self.reset, "MRS", "vc", "clkd", "rs", "vss"),
-            wire(self.reset, "MRS2", "rs", "clk", "vss", "vss"),
+            wire(self.reset, "MRS", "vc", "rst", "vss", "vss"),
             wire(self.cap, "CS", "vc", "vss"),
             # q = 1 when vref > vc: the pmos was too slow to reach that reference
             wire(self.comp, "XCF", "clk", "vref_hi", "vc", "pf_p", "pf_n", "pf_sr", "pf",
@@ -105,10 +137,12 @@ class PDetector(Block):
 @dataclass(frozen=True)
 class NDetector(Block):
     charger: Mosfet = field(default_factory=lambda: nfet(CHARGER_W_UM))  # discharges vc
-    reset: Mosfet = field(default_factory=lambda: pfet(36.0, nf=4))
+    reset: Mosfet = field(default_factory=lambda: pfet(160.0, nf=16))
     cap: CapMimM3 = field(default_factory=lambda: CapMimM3(30.0, 30.0, mult=11))
     comp: StrongArm = field(default_factory=StrongArm)
-    delay: ClockDelay = field(default_factory=ClockDelay)
+    # two drivers: the pmos reset is on while the NAND output is low
+    phase: ResetPhase = field(default_factory=lambda: ResetPhase(
+        drivers=(Inverter(1.0, 2.0), Inverter(4.0, 8.0))))
     clk_inv: Inverter = field(default_factory=lambda: Inverter(1.0, 2.0))  # drives a 7 um gate
 
     ports: ClassVar[tuple[str, ...]] = ("clk", "vref_hi", "vref_lo", "ns", "nf", "vc", "vdd",
@@ -126,10 +160,9 @@ class NDetector(Block):
     def instances(self) -> list[Instance]:
         return [
             wire(self.clk_inv, "ICB", "clk", "clkb", "vdd", "vss"),
-            wire(self.delay, "XD", "clkb", "clkdb", "vdd", "vss"),
+            wire(self.phase, "XR", "clk", "rstb", "vdd", "vss"),
             wire(self.charger, "MCH", "vc", "clkb", "vss", "vss"),
-            wire(self.reset, "MRS", "vc", "clkdb", "rs", "vdd"),
-            wire(self.reset, "MRS2", "rs", "clkb", "vdd", "vdd"),
+            wire(self.reset, "MRS", "vc", "rstb", "vdd", "vdd"),
             wire(self.cap, "CS", "vc", "vss"),
             # q = 1 when vc > vref: the nmos was too slow to pull vc below that reference
             wire(self.comp, "XCF", "clk", "vc", "vref_lo", "nf_p", "nf_n", "nf_sr", "nf",
@@ -141,14 +174,24 @@ class NDetector(Block):
 
 @dataclass(frozen=True)
 class PvtDetector(Block):
-    # Tap fractions from char/pvt_detector.design_refs on the tt corner only (Vc/VDD against
-    # log drive, put in at the code boundaries, less the kickback); the other corners test it.
+    # Tap fractions: each threshold in the middle of the gap, over the 45 points in steady
+    # operation, between the points that require its bit at 1 and those that require it at 0
+    # (char/pvt_detector.design_refs). No point requires PF = 0: vref1 sits 0.1 VDD above
+    # the highest Vc1 that requires PF = 1.
+    # Wide, 20 kohm segments: the tap mismatch (sw_mm_res_xhigh_po / sqrt(W L)) is below the
+    # charger's, and the taps recover from the kick within the period.
     ladder: RefLadder = field(default_factory=lambda: RefLadder(
-        vref1_frac=0.518, vref2_frac=0.387, vref3_frac=0.601, vref4_frac=0.463,
-        total_r_ohm=60e3, w_um=0.69))
-    # MiM decoupling on each reference: the StrongARMs kick charge into their inputs at every
-    # clock edge, and a bare ladder tap would move by tens of mV.
-    decap: CapMimM3 = field(default_factory=lambda: CapMimM3(30.0, 30.0))
+        vref1_frac=0.630, vref2_frac=0.390, vref3_frac=0.606, vref4_frac=0.410,
+        total_r_ohm=20e3, w_um=5.73))
+    # Decoupling on each reference, MOS capacitors (four times the MiM's capacitance per
+    # area): the StrongARM's input device forms its channel at the rising edge and draws about
+    # 60 fC from the reference while it decides; 0.45 pF let the tap fall by 100 mV within the
+    # decision (ss 1.8 V 27 C), so the code followed the comparator's dynamics. Each tap's
+    # decap_area_um2 is split between VDD (pfet) and VSS (nfet) in the tap's own ratio, a
+    # capacitive divider that puts the tap near its place as VDD rises (all to VSS, the taps
+    # were still creeping after 30 cycles). Low-Vt devices: inverted down to 0.36 VDD.
+    decap_area_um2: float = 400.0
+    decap_l_um: float = 10.0
     p: PDetector = field(default_factory=PDetector)
     n: NDetector = field(default_factory=NDetector)
 
@@ -166,6 +209,17 @@ class PvtDetector(Block):
     def cell_name(self) -> str:
         return "pvt_detector"
 
+    def decaps(self, k: int) -> tuple[Mosfet, Mosfet]:
+        """The nfet (to vss) and pfet (to vdd) decoupling tap k: area split (1 - f) : f."""
+        f = self.ladder.fracs()[f"vref{k}"]
+
+        def dev(share: float, lvt_n: bool) -> Mosfet:
+            nf = 8
+            w = round(self.decap_area_um2 * share / self.decap_l_um / nf / 0.005) * 0.005 * nf
+            return (nfet(round(w, 4), self.decap_l_um, nf, lvt=True) if lvt_n
+                    else pfet(round(w, 4), self.decap_l_um, nf, vt="lvt"))
+        return dev(1 - f, True), dev(f, False)
+
     def with_comparator(self, comp: StrongArm) -> "PvtDetector":
         """The same detector with every comparator replaced (used for planted faults)."""
         return dataclasses.replace(self, p=dataclasses.replace(self.p, comp=comp),
@@ -175,7 +229,9 @@ class PvtDetector(Block):
         return [
             wire(self.ladder, "XL", vdd="vdd", vss="vss", vref1="vref1", vref2="vref2",
                  vref3="vref3", vref4="vref4", vtap_hot="vtap_hot"),
-            *[wire(self.decap, f"CD{k}", f"vref{k}", "vss") for k in range(1, 5)],
+            *[wire(dev, f"CD{k}{side}", rail, f"vref{k}", rail, rail)
+              for k in range(1, 5) for side, rail, dev in zip("NP", ("vss", "vdd"),
+                                                            self.decaps(k))],
             wire(self.p, "XP", "clk", "vref1", "vref2", "ps", "pf", "vc1", "vdd", "vss"),
             wire(self.n, "XN", "clk", "vref3", "vref4", "ns", "nf", "vc2", "vdd", "vss"),
         ]
