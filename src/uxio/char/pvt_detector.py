@@ -51,6 +51,7 @@ MC_POINT = Pvt("ss", 1.0, 27.0)
 MC_CYCLES = 12
 MC_SEED = 11
 MC_RUNS = {"short": 10, "full": 200}
+MC_RUNS_PER_PROCESS = 10  # a 12-cycle run takes 10-20 s: one process stays well inside its timeout
 BITS = (("ps", "vc1", "vr2", -1), ("pf", "vc1", "vr1", -1), ("ns", "vc2", "vr3", 1),
         ("nf", "vc2", "vr4", 1))  # bit, node, reference, sign: bit = 1 when sign (vc - vref) > 0
 
@@ -172,12 +173,13 @@ def measure(cfg: Config, build: Path, dut: PvtDetector, pts: list[Pvt] | None = 
 
 def monte_carlo(cfg: Config, build: Path, dut: PvtDetector, runs: int,
                 nominal: dict) -> list[dict]:
-    """MC runs at MC_POINT, split over the workers (seed MC_SEED + k for the k-th process);
+    """MC runs at MC_POINT, split over processes of at most MC_RUNS_PER_PROCESS runs and at
+    least one per worker (seed MC_SEED + k for the k-th process);
     each run judged as a map point, against the expected code of the nominal point."""
     out = build / cfg.name / BLOCK
     net, sub = write_netlist(dut, out)
     pt = MC_POINT
-    n_proc = max(1, min(workers(), runs))
+    n_proc = min(runs, max(workers(), -(-runs // MC_RUNS_PER_PROCESS)))
     share = [runs // n_proc + (k < runs % n_proc) for k in range(n_proc)]
     jobs = []
     for k, n in enumerate(share):
