@@ -9,12 +9,9 @@ from dataclasses import replace
 import pytest
 
 from uxio.agree import buffer_sr as sr
-from uxio.char import pvt_detector as pvtc
-from uxio.char._common import write_netlist
 from uxio.cli import BUILD, VIEWS
 from uxio.configs import get_config
 from uxio.faults.behavioural import perturb_buffer_sr
-from uxio.sim.ngspice import run_jobs
 from uxio.views import buffer_sr as vs
 
 CFG = get_config("default")
@@ -48,13 +45,8 @@ def test_committed_views_are_the_fit_of_the_committed_dataset():
 
 
 def test_process_codes_are_measured():
-    """P_N, P_P of each corner from its own reference devices (nominal VDD, 27 C)."""
-    buf = sr.cb.block(CFG)
-    net, sub = write_netlist(buf.pvt, OUT / "pvt")
-    jobs = pvtc.decks(CFG, buf.pvt, net, sub, (1.0,), (27.0,))
-    det = {(j.label, 1.0, 27.0): {"ip": abs(r["ip"]), "in": abs(r["in"])}
-           for j, (r,) in zip(jobs, run_jobs(jobs, "process codes"))}
-    codes = sr.process_codes(det)
+    """P_N, P_P of each corner from the detector's reference devices (nominal VDD, 27 C)."""
+    codes = sr.process_codes(CFG)
     assert codes == {"tt": (0, 0), "ff": (1, 1), "ss": (-1, -1), "fs": (-1, 1), "sf": (1, -1)}
     head, _ = vs.parse(TEXT)
     assert any(", ".join(f"{c} {codes[c][0]:+d} {codes[c][1]:+d}" for c in CFG.corners) in h

@@ -6,14 +6,14 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 599.840 BY 258.740 ;
+  SIZE 446.660 BY 394.740 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 371.780 0.000 372.040 0.320 ;
+        RECT 286.680 0.000 286.940 0.320 ;
     END
   END clk
   PIN din
@@ -21,7 +21,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 372.240 0.000 372.500 0.320 ;
+        RECT 287.140 0.000 287.400 0.320 ;
     END
   END din
   PIN oe
@@ -29,7 +29,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 373.620 0.000 373.880 0.320 ;
+        RECT 288.520 0.000 288.780 0.320 ;
     END
   END oe
   PIN pad
@@ -37,7 +37,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 382.930 0.000 384.930 258.740 ;
+        RECT 297.830 0.000 299.830 394.740 ;
     END
   END pad
   PIN vddi
@@ -45,7 +45,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 377.730 0.000 379.730 258.740 ;
+        RECT 292.630 0.000 294.630 394.740 ;
     END
   END vddi
   PIN vddio
@@ -53,7 +53,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 380.330 0.000 382.330 258.740 ;
+        RECT 295.230 0.000 297.230 394.740 ;
     END
   END vddio
   PIN vss
@@ -61,21 +61,21 @@ MACRO buffer
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 375.130 0.000 377.130 258.740 ;
+        RECT 290.030 0.000 292.030 394.740 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 599.840 258.740 0.000 258.740 0.000 0.000 599.840 0.000 ;
+      POLYGON 446.660 394.740 0.000 394.740 0.000 0.000 446.660 0.000 ;
     LAYER met1 ;
-      POLYGON 599.840 258.740 0.000 258.740 0.000 0.000 599.840 0.000 ;
+      POLYGON 446.660 394.740 0.000 394.740 0.000 0.000 446.660 0.000 ;
     LAYER met2 ;
-      POLYGON 372.640 0.000 373.480 0.000 373.480 0.460 374.020 0.460 374.020 0.000 599.840 0.000 599.840 258.740 0.000 258.740 0.000 0.000 371.640 0.000 371.640 0.460 372.640 0.460 ;
+      POLYGON 287.540 0.000 288.380 0.000 288.380 0.460 288.920 0.460 288.920 0.000 446.660 0.000 446.660 394.740 0.000 394.740 0.000 0.000 286.540 0.000 286.540 0.460 287.540 0.460 ;
     LAYER met3 ;
-      POLYGON 599.840 258.740 0.000 258.740 0.000 0.000 599.840 0.000 ;
+      POLYGON 446.660 394.740 0.000 394.740 0.000 0.000 446.660 0.000 ;
     LAYER met4 ;
-      POLYGON 374.830 258.740 0.000 258.740 0.000 0.000 374.830 0.000 ;
-      POLYGON 599.840 258.740 385.230 258.740 385.230 0.000 599.840 0.000 ;
+      POLYGON 289.730 394.740 0.000 394.740 0.000 0.000 289.730 0.000 ;
+      POLYGON 446.660 394.740 300.130 394.740 300.130 0.000 446.660 0.000 ;
   END
 END buffer
 

@@ -6,14 +6,14 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 529.000 BY 353.600 ;
+  SIZE 514.740 BY 405.280 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 371.780 0.000 372.040 0.320 ;
+        RECT 283.920 0.000 284.180 0.320 ;
     END
   END clk
   PIN din
@@ -21,7 +21,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 372.240 0.000 372.500 0.320 ;
+        RECT 284.380 0.000 284.640 0.320 ;
     END
   END din
   PIN oe
@@ -29,7 +29,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 373.620 0.000 373.880 0.320 ;
+        RECT 285.760 0.000 286.020 0.320 ;
     END
   END oe
   PIN pad
@@ -37,7 +37,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 382.930 0.000 384.930 353.600 ;
+        RECT 295.070 0.000 297.070 405.280 ;
     END
   END pad
   PIN vddi
@@ -45,7 +45,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 377.730 0.000 379.730 353.600 ;
+        RECT 289.870 0.000 291.870 405.280 ;
     END
   END vddi
   PIN vddio
@@ -53,7 +53,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 380.330 0.000 382.330 353.600 ;
+        RECT 292.470 0.000 294.470 405.280 ;
     END
   END vddio
   PIN vss
@@ -61,21 +61,21 @@ MACRO buffer
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 375.130 0.000 377.130 353.600 ;
+        RECT 287.270 0.000 289.270 405.280 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 529.000 353.600 0.000 353.600 0.000 0.000 529.000 0.000 ;
+      POLYGON 514.740 405.280 0.000 405.280 0.000 0.000 514.740 0.000 ;
     LAYER met1 ;
-      POLYGON 529.000 353.600 0.000 353.600 0.000 0.000 529.000 0.000 ;
+      POLYGON 514.740 405.280 0.000 405.280 0.000 0.000 514.740 0.000 ;
     LAYER met2 ;
-      POLYGON 372.640 0.000 373.480 0.000 373.480 0.460 374.020 0.460 374.020 0.000 529.000 0.000 529.000 353.600 0.000 353.600 0.000 0.000 371.640 0.000 371.640 0.460 372.640 0.460 ;
+      POLYGON 284.780 0.000 285.620 0.000 285.620 0.460 286.160 0.460 286.160 0.000 514.740 0.000 514.740 405.280 0.000 405.280 0.000 0.000 283.780 0.000 283.780 0.460 284.780 0.460 ;
     LAYER met3 ;
-      POLYGON 529.000 353.600 0.000 353.600 0.000 0.000 529.000 0.000 ;
+      POLYGON 514.740 405.280 0.000 405.280 0.000 0.000 514.740 0.000 ;
     LAYER met4 ;
-      POLYGON 374.830 353.600 0.000 353.600 0.000 0.000 374.830 0.000 ;
-      POLYGON 529.000 353.600 385.230 353.600 385.230 0.000 529.000 0.000 ;
+      POLYGON 286.970 405.280 0.000 405.280 0.000 0.000 286.970 0.000 ;
+      POLYGON 514.740 405.280 297.370 405.280 297.370 0.000 514.740 0.000 ;
   END
 END buffer
 

@@ -6,14 +6,14 @@ MACRO buffer
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN buffer 0 0 ;
-  SIZE 500.480 BY 328.780 ;
+  SIZE 446.660 BY 396.780 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 204.800 0.000 205.060 0.320 ;
+        RECT 286.680 0.000 286.940 0.320 ;
     END
   END clk
   PIN din
@@ -21,7 +21,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 205.260 0.000 205.520 0.320 ;
+        RECT 287.140 0.000 287.400 0.320 ;
     END
   END din
   PIN oe
@@ -29,7 +29,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 206.640 0.000 206.900 0.320 ;
+        RECT 288.520 0.000 288.780 0.320 ;
     END
   END oe
   PIN pad
@@ -37,7 +37,7 @@ MACRO buffer
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 215.950 0.000 217.950 328.780 ;
+        RECT 297.830 0.000 299.830 396.780 ;
     END
   END pad
   PIN vddi
@@ -45,7 +45,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 210.750 0.000 212.750 328.780 ;
+        RECT 292.630 0.000 294.630 396.780 ;
     END
   END vddi
   PIN vddio
@@ -53,7 +53,7 @@ MACRO buffer
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 213.350 0.000 215.350 328.780 ;
+        RECT 295.230 0.000 297.230 396.780 ;
     END
   END vddio
   PIN vss
@@ -61,21 +61,21 @@ MACRO buffer
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 208.150 0.000 210.150 328.780 ;
+        RECT 290.030 0.000 292.030 396.780 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      POLYGON 500.480 328.780 0.000 328.780 0.000 0.000 500.480 0.000 ;
+      POLYGON 446.660 396.780 0.000 396.780 0.000 0.000 446.660 0.000 ;
     LAYER met1 ;
-      POLYGON 500.480 328.780 0.000 328.780 0.000 0.000 500.480 0.000 ;
+      POLYGON 446.660 396.780 0.000 396.780 0.000 0.000 446.660 0.000 ;
     LAYER met2 ;
-      POLYGON 205.660 0.000 206.500 0.000 206.500 0.460 207.040 0.460 207.040 0.000 500.480 0.000 500.480 328.780 0.000 328.780 0.000 0.000 204.660 0.000 204.660 0.460 205.660 0.460 ;
+      POLYGON 287.540 0.000 288.380 0.000 288.380 0.460 288.920 0.460 288.920 0.000 446.660 0.000 446.660 396.780 0.000 396.780 0.000 0.000 286.540 0.000 286.540 0.460 287.540 0.460 ;
     LAYER met3 ;
-      POLYGON 500.480 328.780 0.000 328.780 0.000 0.000 500.480 0.000 ;
+      POLYGON 446.660 396.780 0.000 396.780 0.000 0.000 446.660 0.000 ;
     LAYER met4 ;
-      POLYGON 207.850 328.780 0.000 328.780 0.000 0.000 207.850 0.000 ;
-      POLYGON 500.480 328.780 218.250 328.780 218.250 0.000 500.480 0.000 ;
+      POLYGON 289.730 396.780 0.000 396.780 0.000 0.000 289.730 0.000 ;
+      POLYGON 446.660 396.780 300.130 396.780 300.130 0.000 446.660 0.000 ;
   END
 END buffer
 

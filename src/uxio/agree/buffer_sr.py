@@ -33,7 +33,11 @@ from uxio.char import pvt_detector as pvtc
 from uxio.char._common import write_netlist
 from uxio.circuit.buffer import Buffer
 from uxio.configs import Config
+from uxio.hand import pvt_detector as hand_pvt
+from uxio.kit.devices import nfet, pfet
+from uxio.kit.models import op_points
 from uxio.sim.ngspice import REPO, Job, model_lib_line, render, require_tool, run_jobs
+from uxio.sim.pvt import Pvt
 from uxio.views import buffer_sr as vs
 from uxio.views.spice import netlist
 
@@ -75,7 +79,7 @@ def _digest(*parts: str) -> str:
 def detector_fingerprint(cfg: Config, buf: Buffer) -> str:
     """What the codes of the dataset depend on: the PVT detector and its bench, the grid."""
     return _digest(netlist(buf.pvt), f"{cfg.vdd_int_v:.6g} {cfg.corners} {SCALES} {TEMPS_C}",
-                   (REPO / "benches" / "pvt_detector_map.cir").read_text())
+                   (REPO / "benches" / "pvt_detector_cycles.cir").read_text())
 
 
 def fingerprint(cfg: Config, buf: Buffer) -> str:
@@ -86,32 +90,23 @@ def fingerprint(cfg: Config, buf: Buffer) -> str:
                    (REPO / "benches" / "buffer_sr.cir").read_text())
 
 
-def process_codes(det: dict) -> dict[str, tuple[int, int]]:
-    """corner -> (P_N, P_P) from its reference devices at nominal VDD and 27 C."""
-    ref = det[("tt", 1.0, 27.0)]
-    out = {}
-    for corner in dict.fromkeys(k[0] for k in det):
-        p = det[(corner, 1.0, 27.0)]
-        r_n, r_p = p["in"] / ref["in"], p["ip"] / ref["ip"]
-        out[corner] = tuple(0 if abs(r - 1) <= PROCESS_BAND else (1 if r > 1 else -1)
-                            for r in (r_n, r_p))
-    return out
-
+def process_codes(cfg: Config) -> dict[str, tuple[int, int]]:
+    """corner -> (P_N, P_P) from the PVT detector's own reference devices (an nfet and a pfet
+    at |Vgs| = |Vds| = VDD, nominal VDD, 27 C): their saturation current against tt's."""
+    devs = ((nfet(hand_pvt.REF_W_UM, hand_pvt.REF_L_UM), cfg.vdd_int_v, cfg.vdd_int_v),
+            (pfet(hand_pvt.REF_W_UM, hand_pvt.REF_L_UM), cfg.vdd_int_v, cfg.vdd_int_v))
+    i = {c: [abs(op.id_a) for op in op_points(devs, c, 27.0)] for c in cfg.corners}
+    return {c: tuple(0 if abs(r - 1) <= PROCESS_BAND else (1 if r > 1 else -1)
+                     for r in (i[c][0] / i["tt"][0], i[c][1] / i["tt"][1]))
+            for c in cfg.corners}
 
 def detector_grid(cfg: Config, build: Path, buf: Buffer) -> dict:
-    """(corner, scale, temp) -> the detector's record there (codes as 0/1, ip, in)."""
-    out = build / cfg.name / "buffer_sr" / "pvt_detector"
-    net, sub = write_netlist(buf.pvt, out)
-    jobs = pvtc.decks(cfg, buf.pvt, net, sub, SCALES, TEMPS_C)
-    grid = {}
-    for job, recs in zip(jobs, run_jobs(jobs, "buffer_sr detector")):
-        for r in recs:
-            v = r["vdd"]
-            grid[(job.label, round(r["scale"], 4), float(r["temp"]))] = {
-                **{k: int(r[k] > v / 2) for k in ("ps", "pf", "ns", "nf")},
-                "ip": abs(r["ip"]), "in": abs(r["in"])}
-    return grid
-
+    """(corner, scale, temp) -> the detector's steady code there (0/1), from its own
+    continuous-operation bench."""
+    pts = [Pvt(c, s, t) for c in cfg.corners for s in SCALES for t in TEMPS_C]
+    recs = pvtc.measure(cfg, build / cfg.name / "buffer_sr", buf.pvt, pts)
+    return {(p["corner"], round(p["vdd_scale"], 4), float(p["temp_c"])):
+            {k: p[k] for k in ("ps", "pf", "ns", "nf")} for p in recs}
 
 def _control(cfg: Config, points: list[dict], vd_probe: bool, tmax_s: float) -> str:
     """The .control runs: one per point dict (corner, scale, temp_c, mode, code)."""
@@ -195,7 +190,7 @@ def measure(cfg: Config, build: Path, buf: Buffer, views: Path | None = None) ->
     codes = shared_codes(cfg, buf, views) if views else None
     if codes is None:
         det = detector_grid(cfg, build, buf)
-        pcode = process_codes(det)
+        pcode = process_codes(cfg)
     else:
         det, pcode = codes
     pts = [{"corner": c, "scale": s, "temp_c": t, "mode": m, "code": det[(c, s, t)]}

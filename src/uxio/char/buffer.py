@@ -290,20 +290,23 @@ def sr_margin(sr: float) -> float:
     return min(sr / lo - 1, 1 - sr / hi)
 
 
-def detector_codes(cfg: Config, build: Path, buf: Buffer) -> list[dict]:
-    """The detector's code at every point: the pvt_detector block's own map when it was measured
-    on this very netlist (its results.json), else measured here."""
+def detector_codes(cfg: Config, build: Path, buf: Buffer, pts: list[Pvt]) -> dict[tuple, dict]:
+    """The detector's steady code at each of pts (key -> point): from the pvt_detector block's
+    own results when they were measured on this very netlist (its results.json), the rest
+    measured here, on the detector's continuous-operation bench."""
     own = build / cfg.name / pvtc.BLOCK
+    have: dict[tuple, dict] = {}
     try:
         res = json.loads((own / "results.json").read_text())
         if (own / "dut.spice").read_text() == netlist(buf.pvt):
-            pts = [p for p in res["points"] if "ps" in p and "corner" in p]
-            if len(pts) == len(pvt_points(cfg, "full")):
-                return pts
+            have = {_key(p): p for p in res["points"] if "ps" in p and "corner" in p}
     except (OSError, ValueError, KeyError):
         pass
-    return pvtc.measure(cfg, build, buf.pvt)
-
+    missing = [p for p in dict.fromkeys(pts) if _key(p) not in have]
+    if missing:
+        have.update({_key(p): p for p in pvtc.measure(cfg, build / cfg.name / BLOCK, buf.pvt,
+                                                      missing)})
+    return have
 
 def characterize(cfg: Config, form: str, build: Path, dut: Buffer | None = None) -> Results:
     buf = dut or block(cfg)
@@ -314,9 +317,9 @@ def characterize(cfg: Config, form: str, build: Path, dut: Buffer | None = None)
     net, sub = write_netlist(buf.out, out, "output_buffer.spice")  # what the benches simulate
 
     # the detector's code at every point, and the leg devices' thresholds
-    det = {_key(p): p for p in detector_codes(cfg, build, buf)}
-    vth: dict[tuple, dict] = {}
     pts = short_points(cfg) if form == "short" else pvt_points(cfg, "full")
+    det = detector_codes(cfg, build, buf, pts + [Pvt("tt", 1.0, 27.0)])
+    vth: dict[tuple, dict] = {}
     vjobs = vth_jobs(cfg, buf, tuple(dict.fromkeys(p.corner for p in pts)))
     for job, recs in zip(vjobs, run_jobs(vjobs, f"{BLOCK} vth")):
         for r in recs:
