@@ -83,22 +83,17 @@ def _deck(cfg: Config, dut: PvtDetector, net: Path, sub: str, corner: str, temps
 
 
 def decks(cfg: Config, dut: PvtDetector, net: Path, sub: str, pts: list[Pvt]) -> list[Job]:
-    """One job per corner when the points are that corner's whole supply x temperature grid,
-    else one job per point (the short form: its points run in parallel)."""
+    """One job per corner and temperature, its supplies looped inside (a point of 20 cycles
+    takes about a minute on a loaded core: a whole corner in one process would pass the
+    engine's per-deck timeout)."""
     emit_subckts(dut, SubcktNames(dut))
     jobs = []
-    for corner in dict.fromkeys(p.corner for p in pts):
-        mine = [p for p in pts if p.corner == corner]
-        temps = list(dict.fromkeys(p.temp_c for p in mine))
-        scales = list(dict.fromkeys(p.vdd_scale for p in mine))
-        if len(mine) == len(temps) * len(scales) > 1:
-            jobs.append(Job(corner, _deck(cfg, dut, net, sub, corner, temps, scales),
-                            len(mine) * (CYCLES + 1)))
-        else:
-            jobs += [Job(corner, _deck(cfg, dut, net, sub, corner, [p.temp_c], [p.vdd_scale]),
-                         CYCLES + 1) for p in mine]
+    for corner, temp in dict.fromkeys((p.corner, p.temp_c) for p in pts):
+        scales = list(dict.fromkeys(p.vdd_scale for p in pts
+                                    if (p.corner, p.temp_c) == (corner, temp)))
+        jobs.append(Job(f"{corner} {temp:g}C", _deck(cfg, dut, net, sub, corner, [temp], scales),
+                        len(scales) * (CYCLES + 1)))
     return jobs
-
 
 def bit_margins(p: dict) -> dict[str, float]:
     """Signed margin (V) of each bit whose value is required at this point: positive when the
@@ -151,7 +146,7 @@ def measure(cfg: Config, build: Path, dut: PvtDetector, pts: list[Pvt] | None = 
     for job, rs in zip(jobs, recs):
         for r in rs:
             if "cycle" not in r:
-                raw.append(({"corner": job.label, "vdd_scale": round(r["scale"], 4),
+                raw.append(({"corner": job.label.split()[0], "vdd_scale": round(r["scale"], 4),
                              "temp_c": r["temp"], "vdd_v": r["vdd"],
                              "ip_a": abs(r["ip"]), "in_a": abs(r["in"]),
                              "ladder_v": [r["l1"], r["l2"], r["l3"], r["l4"], r["lh"]],
