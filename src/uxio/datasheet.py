@@ -4,6 +4,7 @@ to CSV files beside the datasheet (`write_csvs`), which the datasheet links."""
 from __future__ import annotations
 
 import csv
+import math
 from pathlib import Path
 
 from uxio.spec.check import MARGIN_TARGET, margin, margin_text
@@ -125,19 +126,23 @@ def render(res: dict, plots: list[Path], csvs: list[Path] | None = None) -> str:
 
 
 def _hand(hand: dict) -> list[str]:
-    def ratio(h: dict) -> float:
-        return h["sim"] / h["hand"] if h.get("hand") else float("nan")
+    def ratio(h: dict) -> float:  # a hand-only estimate (sim None) has no ratio
+        return h["sim"] / h["hand"] if h.get("hand") and h["sim"] is not None else float("nan")
+
+    def num(x: float | None) -> str:
+        return "-" if x is None else f"{x:.4g}"
 
     out = ["## Hand analysis beside simulation", "", "| Figure | Hand | Simulated | Sim / hand |",
            "|---|---|---|---|"]
     items = list(hand.items())
+    rated = [kv for kv in items[1:] if not math.isnan(ratio(kv[1]))] or items[1:]
     shown = items if len(items) <= HAND_ROWS_SHOWN else [
-        items[0], min(items[1:], key=lambda kv: ratio(kv[1])),
-        max(items[1:], key=lambda kv: ratio(kv[1]))]
+        items[0], min(rated, key=lambda kv: ratio(kv[1])),
+        max(rated, key=lambda kv: ratio(kv[1]))]
     for name, h in shown:
-        out.append(f"| {name} | {h['hand']:.4g} | {h['sim']:.4g} | {ratio(h):.2f} |")
+        out.append(f"| {name} | {num(h['hand'])} | {num(h['sim'])} | {ratio(h):.2f} |")
     if len(shown) < len(items):
-        rs = [ratio(h) for _, h in items]
+        rs = [r for _, h in items if not math.isnan(r := ratio(h))] or [math.nan]
         out += ["", f"{len(items)} estimates in all (above: the first, and the lowest and highest "
                 f"ratio); sim / hand from {min(rs):.2f} to {max(rs):.2f}; every one in the "
                 "hand CSV below."]
