@@ -2,6 +2,7 @@
 leakage and VD-spike benches (uxio.char.buffer_pad) in their short form, with the CVD fault."""
 from __future__ import annotations
 
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -14,6 +15,8 @@ from uxio.configs import get_config
 from uxio.faults import buffer_pad as fb
 from uxio.kit.devices import Mosfet, ParameterError
 from uxio.spec.check import open_figures
+from uxio.char._common import write_netlist
+from uxio.sim.ngspice import model_lib_line, render, run_deck
 from uxio.views.spice import netlist
 
 BUILD = Path(__file__).resolve().parents[1] / "build" / "test_buffer_pad"
@@ -165,3 +168,26 @@ def test_mp18_fault_is_measured_and_listed_unless_caught(short):
     res = short.as_json()
     listed = [x for x in open_figures([res], ["buffer"], []) if x.startswith("FAULT MISSED")]
     assert bool(listed) == (not f.caught)
+
+
+def _rails_18(det: VddioDetector, name: str) -> dict:
+    """The detector's rails in the 1.8 V mode at its weakest point for the mode switches: slow
+    devices, VDDIO = VDD_int = 1.62 V, -40 C."""
+    net, sub = write_netlist(det, BUILD, name)
+    deck = render("vddio_detector_rails.cir", models=model_lib_line("ss"), netlist=net,
+                  subckt=sub, temp_c=-40, vddio_v=1.62, vdd_v=1.62, ramp_s=100e-9,
+                  tstop_s=400e-9)
+    return run_deck(deck, name, 1)[0]
+
+
+def test_vbh_reaches_vddio_in_the_18_mode_at_ss_cold():
+    """In the 1.8 V mode vbh must sit at VDDIO: MTNH (gate m1p = VDDIO while the pad is high)
+    drains MN3's gate down to vbh, and at vbh 0.87 V the light-load buffer's fall after seven
+    ones took 6 ns (data rate 74 MHz). The old 1 um MNH2 (its gate one diode above 0, about
+    its threshold) is the case this test must catch."""
+    good = _rails_18(VddioDetector(), "vddio_det.spice")
+    assert good["vbh"] >= 0.95 * 1.62, good
+    assert abs(good["vd"]) < 0.05 and good["vdn"] > 1.55, good
+    old = dataclasses.replace(VddioDetector(), w_mnh2_um=1.0)
+    bad = _rails_18(old, "vddio_det_mnh2_1um.spice")
+    assert bad["vbh"] < 0.7 * 1.62, bad

@@ -61,6 +61,12 @@ class VddioDetector(Block):
     n_cvd: int = 30                # CVD plates (54 pF): VD spike 75 mV at ff/1.98 V/125 C with
                                    # the whole buffer (36 gave 65 mV, 28 gave 79 mV; aim 80)
     cvd_side_um: float = 30.0
+    # MNH2 pulls h low in the 1.8 V mode with its gate tbm one diode above 0 (~0.77 V at
+    # ss/-40 C), about its threshold: at 1 um it lost to RH there, h stayed at 0.74 V, MPBH1 half
+    # on, vbh 0.85 V instead of VDDIO (1.5 um already gave 1.59 V; 10 um keeps a wide margin
+    # over mismatch). A low-threshold 1 um device did it too, but changed the mismatch draws
+    # so that one tt_mm run of the buffer's MC bench landed on a spurious solver branch.
+    w_mnh2_um: float = 10.0
 
     ports: ClassVar[tuple[str, ...]] = ("vddio", "vddi", "vss", "vd", "vdg", "vdp", "vdn", "vbh",
                                         "vbl")
@@ -73,6 +79,8 @@ class VddioDetector(Block):
         require(0.8 <= self.div_ratio <= 1.2, self, "div_ratio", self.div_ratio, "must be in 0.8..1.2")
         require(isinstance(self.n_cvd, int) and 0 <= self.n_cvd <= 64, self, "n_cvd", self.n_cvd,
                 "must be an integer in 0..64 (0 = CVD deleted)")
+        require(1.0 <= self.w_mnh2_um <= 40.0, self, "w_mnh2_um", self.w_mnh2_um,
+                "must be in 1..40 um")
         self.instances()
 
     @property
@@ -142,7 +150,9 @@ class VddioDetector(Block):
             wire(mos(n, 2.0), "MNSA1", "sa", "vdn", "sa1", "vss"),
             wire(mos(n, 2.0), "MNSA0", "sa1", "m18", "vss", "vss"),
             wire(res(self.r_mode_kohm), "RH", "vddio", "h", "vss"),
-            wire(mos(n, 1.0), "MNH2", "h", "tbm", "h2", "h2"),
+            # MNH2 wide (see w_mnh2_um): with vbh low, MTNH drained MN3's gate in a long high
+            # and the light-load buffer's fall after seven ones took 6 ns
+            wire(mos(n, self.w_mnh2_um), "MNH2", "h", "tbm", "h2", "h2"),
             wire(mos(n, 1.0), "MNH1", "h2", "vdn", "h1", "vss"),
             wire(mos(n, 1.0), "MNH0", "h1", "m18", "vss", "vss"),
             wire(mos(p, 10.0), "MPBH1", "vbh", "h", "vddio", "vddio"),
