@@ -143,8 +143,10 @@ Results (`results.json`) hold per spec row: `id`, `value`, `unit`, `worst` (corn
   refuses a run whose VD is not where the mode puts it.
 - Overstress is the brief's "any transient": the worst oxide pair (G-S, G-D, G-B, D-S) of every
   MOSFET of the output buffer (VDDIO detector, core driver, output stage; its own drivers, every
-  leg switching) over PRBS7, OE and receive with an outside driver, AND the VDDIO mode ramps
-  1.8 <-> 3.6 V that a power-up passes through; each window is reported on its own too.
+  leg switching) over PRBS7, OE and receive with an outside driver, AND both power-ups (VDDIO
+  0 -> 3.6 V with VDD_int on; VDD_int off and back with VDDIO at 3.6 V); each window is
+  reported on its own too. A live VDDIO ramp 1.8 <-> 3.6 V is reported apart, not in the row:
+  VDDIO is the board's fixed IO rail, its mode read at power-up (char/buffer_pad.py Stimulus).
   Leakage is measured on the pad side with every leg gate at its off rail (what OE low leaves).
 - The buffer's slew rate in closed form (issue 13): `views/<config>/buffer_sr.csv` is a measured
   table (OutputBuffer with the transistor PVT detector's code at each point, 5 corners coded
@@ -158,5 +160,14 @@ Results (`results.json`) hold per spec row: `id`, `value`, `unit`, `worst` (corn
   held-out points (short: 3 points x 2 modes; `--full`: all 25). See agree/buffer_sr.py.
 - Planted faults measured inside a characterization (the MP18-opened leakage) are listed by
   `uxio check` as FAULT MISSED while the row's check does not catch them.
+- The PVT detector is judged in continuous operation: from power-up, 20 cycles of the 10 ns data
+  clock, every cycle's code read; a point is right when its steady code is right and held from
+  cycle 10 at the latest. The `detector_code` row counts the full form's 45 points; the short
+  form's three points (tt and the hand analysis's two drive extremes) are a figure, so the row
+  reads NOT MEASURED there. A fixed-seed Monte Carlo (mismatch on every device) at the tightest
+  point gives the fraction right and the margin in sigma. The buffer measures the detector only
+  at its own points when the detector's results are of another netlist or lack them.
+- A sign-off figure that misses the spec on the extracted netlist stays visible: `uxio check`
+  lists it as FAIL [extracted] and the sign-off is not clean.
 
 Generated outputs (GDS, waveforms, extraction, compiled models) go to `build/`, which is ignored.
