@@ -98,6 +98,17 @@ class ResetPhase(Block):
                   for k, inv in enumerate(self.drivers)]]
 
 
+def detector_comparator() -> StrongArm:
+    """The detector's StrongARM: it has half a 10 ns period to decide, so it is sized for
+    offset and for a small kick into the reference taps (a 40/0.5 um input pair, regular-Vt
+    latch, 12 um tail), not for the standalone block's speed at 0.4 VDD (whose 80/0.35 um lvt
+    pair kicks the taps harder: with it the references had to move and the tightest point's
+    Monte Carlo margin fell from 3.0 to 1.8 sigma). Its own decision delay there is under
+    1 ns at every corner, well inside the 5 ns."""
+    return StrongArm(w_in_um=40.0, l_in_um=0.5, nf_in=8, latn_flavour="nfet_01v8",
+                     w_tail_um=12.0, nf_tail=4)
+
+
 @dataclass(frozen=True)
 class PDetector(Block):
     charger: Mosfet = field(default_factory=lambda: pfet(CHARGER_W_UM))
@@ -105,7 +116,7 @@ class PDetector(Block):
     # over 10 time constants
     reset: Mosfet = field(default_factory=lambda: nfet(32.0, nf=4))
     cap: CapMimM3 = field(default_factory=lambda: CapMimM3(30.0, 30.0, mult=4))
-    comp: StrongArm = field(default_factory=StrongArm)
+    comp: StrongArm = field(default_factory=detector_comparator)
     phase: ResetPhase = field(default_factory=ResetPhase)
 
     ports: ClassVar[tuple[str, ...]] = ("clk", "vref_hi", "vref_lo", "ps", "pf", "vc", "vdd",
@@ -139,7 +150,7 @@ class NDetector(Block):
     charger: Mosfet = field(default_factory=lambda: nfet(CHARGER_W_UM))  # discharges vc
     reset: Mosfet = field(default_factory=lambda: pfet(160.0, nf=16))
     cap: CapMimM3 = field(default_factory=lambda: CapMimM3(30.0, 30.0, mult=11))
-    comp: StrongArm = field(default_factory=StrongArm)
+    comp: StrongArm = field(default_factory=detector_comparator)
     # two drivers: the pmos reset is on while the NAND output is low
     phase: ResetPhase = field(default_factory=lambda: ResetPhase(
         drivers=(Inverter(1.0, 2.0), Inverter(4.0, 8.0))))
