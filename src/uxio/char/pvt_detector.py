@@ -3,9 +3,11 @@ cycle of a free-running clock judged, and a fixed-seed Monte Carlo at the tighte
 
 Every run starts from power-up (VDD rises from 0 with the clock held low) and then runs the
 data clock the buffer uses (10 ns) for CYCLES periods; each cycle's code is judged. A point is
-correct when the code held in steady operation (the last cycle's) is right and every cycle
-from the first valid one (at the latest MAX_FIRST_VALID) holds it. One ngspice process per
-process corner, supply and temperature looped inside it (per point in the short form).
+correct when the code of every cycle from MAX_FIRST_VALID on (the references have settled
+through the ladder and its decoupling) is a right one: where a bit lies in the dead band, both
+of its values keep the slew in its window and the code may settle to either, late (the latest
+cycle at which the code last changed is a figure). One ngspice process per process corner and
+temperature, the supplies looped inside it.
 Short form: tt and the two extremes of drive (ss at low VDD hot, ff at high VDD cold) and
 MC_RUNS["short"] Monte Carlo runs; full form: all 45 points and MC_RUNS["full"] runs.
 
@@ -110,7 +112,8 @@ def bit_margins(p: dict) -> dict[str, float]:
 
 def judge(p: dict, cycles: list[dict], max_first_valid: int) -> None:
     """Fill p with the steady code (the last cycle's), every cycle's code, the first cycle
-    from which the code holds, whether the point is correct, and its margins."""
+    from which the code holds, whether the point is correct (a right code in every cycle from
+    max_first_valid on), and its margins."""
     def code(c: dict) -> tuple[int, ...]:
         return tuple(int(c[k] > p["vdd_v"] / 2) for k in ("ps", "pf", "ns", "nf"))
     codes = [code(c) for c in cycles]
@@ -127,8 +130,11 @@ def judge(p: dict, cycles: list[dict], max_first_valid: int) -> None:
                                 max(abs(p["vdd_v"] - c.get("rs2", p["vdd_v"])) for c in cycles[1:]))
     p["expected_p"] = hand.expected_codes(p["r_p"])
     p["expected_n"] = hand.expected_codes(p["r_n"])
-    p["cycles_right"] = sum(hand.is_correct(p["r_p"], p["r_n"], *c) for c in codes)
-    p["correct"] = hand.is_correct(p["r_p"], p["r_n"], *steady) and first <= max_first_valid
+    right = [hand.is_correct(p["r_p"], p["r_n"], *c) for c in codes]
+    p["cycles_right"] = sum(right)
+    # right in every cycle once the references have settled: where either value of a bit
+    # keeps the slew in its window (the dead band) the code may settle late to the other one
+    p["correct"] = all(right[max_first_valid - 1:])
     m = bit_margins(p)
     p["margin_v"] = min(m.values()) if m else math.inf
     p["margin_bit"] = min(m, key=m.get) if m else ""
