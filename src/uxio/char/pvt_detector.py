@@ -174,13 +174,15 @@ def measure(cfg: Config, build: Path, dut: PvtDetector, pts: list[Pvt] | None = 
 
 def monte_carlo(cfg: Config, build: Path, dut: PvtDetector, runs: int,
                 nominal: dict) -> list[dict]:
-    """MC runs at MC_POINT, split over processes of at most MC_RUNS_PER_PROCESS runs and at
-    least one per worker (seed MC_SEED + k for the k-th process);
+    """MC runs at MC_POINT, split over processes of at most MC_RUNS_PER_PROCESS runs, two at
+    least (seed MC_SEED + k for the k-th process);
     each run judged as a map point, against the expected code of the nominal point."""
     out = build / cfg.name / BLOCK
     net, sub = write_netlist(dut, out)
     pt = MC_POINT
-    n_proc = min(runs, max(workers(), -(-runs // MC_RUNS_PER_PROCESS)))
+    # a fixed split (not the machine's CPU count): the seeds, hence the draws, are the same
+    # on every machine
+    n_proc = min(runs, max(2, -(-runs // MC_RUNS_PER_PROCESS)))
     share = [runs // n_proc + (k < runs % n_proc) for k in range(n_proc)]
     jobs = []
     for k, n in enumerate(share):
