@@ -96,9 +96,13 @@ def din_pwl(bits: list[int], vdd: float) -> str:
 
 def short_points(cfg: Config) -> list[Pvt]:
     """Typical and the two extremes the hand analysis names for the edge rate: slow devices at
-    low supply in the cold (pfets weakest cold), fast devices at high supply in the cold."""
+    low supply in the cold (pfets weakest cold), fast devices at high supply in the cold; and
+    the fastest edge the slew dataset measured (views/default/buffer_sr.csv): fs at high supply
+    in the cold, a fast pfet on which the detector's P code stays typical (leg b on), 2.7 V/ns
+    rising in the 3.6 V mode. The hand analysis missed it; the short form must not."""
     lo, hi = 1 - cfg.vdd_tol, 1 + cfg.vdd_tol
-    return [Pvt("tt", 1.0, 27.0), Pvt("ss", lo, min(cfg.temps_c)), Pvt("ff", hi, min(cfg.temps_c))]
+    cold = min(cfg.temps_c)
+    return [Pvt("tt", 1.0, 27.0), Pvt("ss", lo, cold), Pvt("ff", hi, cold), Pvt("fs", hi, cold)]
 
 
 def leg_devices(buf: Buffer):
