@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import re
+import signal
 import subprocess
 from pathlib import Path
 
@@ -25,6 +26,12 @@ def fill(template: str, **values: object) -> str:
     return _PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text)
 
 
+# Magic 8.3.629 crashes at random (SIGSEGV while it loads the DRC CIF style) on some cells,
+# e.g. the 30-plate CVD grid: 6 of 10 identical runs here. A crash is the tool's, not the
+# layout's: the same script is run again, and each crash is noted in the log.
+MAGIC_TRIES = 6
+
+
 def magic(script: str, workdir: Path, log_name: str, timeout_s: float = 600) -> str:
     """Run a Magic Tcl script in batch with the kit's rc file; returns stdout, log kept."""
     require_tool("magic")
@@ -35,10 +42,16 @@ def magic(script: str, workdir: Path, log_name: str, timeout_s: float = 600) -> 
     workdir.mkdir(parents=True, exist_ok=True)
     tcl = workdir / f"{log_name}.tcl"
     tcl.write_text(script)
-    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],
-                          cwd=workdir, capture_output=True, text=True, timeout=timeout_s,
-                          stdin=subprocess.DEVNULL)
-    (workdir / f"{log_name}.log").write_text(proc.stdout + proc.stderr)
+    crashes = []
+    for _ in range(MAGIC_TRIES):
+        proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],
+                              cwd=workdir, capture_output=True, text=True, timeout=timeout_s,
+                              stdin=subprocess.DEVNULL)
+        if proc.returncode != -signal.SIGSEGV:
+            break
+        crashes.append(proc.stdout.splitlines()[-1:] or [""])
+    note = "".join(f"# magic crashed (SIGSEGV) after: {c[0]}\n" for c in crashes)
+    (workdir / f"{log_name}.log").write_text(note + proc.stdout + proc.stderr)
     if proc.returncode != 0:
         raise SignoffError(f"magic failed ({proc.returncode}); see {workdir / log_name}.log")
     return proc.stdout
