@@ -1,6 +1,5 @@
 """PVT detector in continuous operation: every cycle of a free-running clock from power-up,
 Monte Carlo at the tightest point, hand beside simulation, ladder, planted fault."""
-import dataclasses
 
 import pytest
 

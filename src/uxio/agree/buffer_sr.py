@@ -34,8 +34,6 @@ from uxio.char._common import write_netlist
 from uxio.circuit.buffer import Buffer
 from uxio.configs import Config
 from uxio.hand import pvt_detector as hand_pvt
-from uxio.kit.devices import nfet, pfet
-from uxio.kit.models import op_points
 from uxio.sim.ngspice import REPO, Job, model_lib_line, render, require_tool, run_jobs
 from uxio.sim.pvt import Pvt
 from uxio.views import buffer_sr as vs
@@ -93,11 +91,10 @@ def fingerprint(cfg: Config, buf: Buffer) -> str:
 def process_codes(cfg: Config) -> dict[str, tuple[int, int]]:
     """corner -> (P_N, P_P) from the PVT detector's own reference devices (an nfet and a pfet
     at |Vgs| = |Vds| = VDD, nominal VDD, 27 C): their saturation current against tt's."""
-    devs = ((nfet(hand_pvt.REF_W_UM, hand_pvt.REF_L_UM), cfg.vdd_int_v, cfg.vdd_int_v),
-            (pfet(hand_pvt.REF_W_UM, hand_pvt.REF_L_UM), cfg.vdd_int_v, cfg.vdd_int_v))
-    i = {c: [abs(op.id_a) for op in op_points(devs, c, 27.0)] for c in cfg.corners}
+    i = {c: [abs(x) for x in hand_pvt.reference_currents(cfg.vdd_int_v, c)]  # (ip, in)
+         for c in cfg.corners}
     return {c: tuple(0 if abs(r - 1) <= PROCESS_BAND else (1 if r > 1 else -1)
-                     for r in (i[c][0] / i["tt"][0], i[c][1] / i["tt"][1]))
+                     for r in (i[c][1] / i["tt"][1], i[c][0] / i["tt"][0]))
             for c in cfg.corners}
 
 def detector_grid(cfg: Config, build: Path, buf: Buffer) -> dict:

@@ -113,12 +113,12 @@ def vc_estimate(det: PvtDetector, period_s: float, vdd_v: float = 1.8, corner: s
             "i_n_ua": i_n.id_a * 1e6, "c1_ff": c1 * 1e15, "c2_ff": c2 * 1e15}
 
 
-def reference_currents(vdd_v: float = 1.8) -> tuple[float, float]:
-    """Saturation currents (A) of the reference pfet and nfet at tt, 27 C, |Vgs| = |Vds| = VDD:
-    the normalization of r when the map does not hold that point itself."""
+def reference_currents(vdd_v: float = 1.8, corner: str = "tt") -> tuple[float, float]:
+    """Saturation currents (A) of the reference pfet and nfet at 27 C, |Vgs| = |Vds| = VDD:
+    at tt the normalization of r when the map does not hold that point itself."""
     from uxio.kit.devices import nfet, pfet
     ip, in_ = op_points(((pfet(REF_W_UM, REF_L_UM), vdd_v, vdd_v),
-                         (nfet(REF_W_UM, REF_L_UM), vdd_v, vdd_v)), "tt", 27.0)
+                         (nfet(REF_W_UM, REF_L_UM), vdd_v, vdd_v)), corner, 27.0)
     return ip.id_a, in_.id_a
 
 
